@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout
+.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow production model yield waveform
 JOBS ?= 4
 
 all: thresholds
@@ -20,6 +20,24 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout && rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -f $@ || { tail build/layout/$*.log; exit 1; }
+
+# READOUT LOGIC
+# Icarus benches, a synthesis check, and the stock flow under build/flow
+readout:
+	sh tb/run.sh readout
+	sh tb/run.sh reset
+	yosys -q -p 'read_slang rtl/tiq_readout.sv; synth -top tiq_readout; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_*'
+
+flow:
+	$(PYTHON) flow/flow.py
+
+# PRODUCTION PROCEDURE AND MODEL AT ONE CORNER
+CORNER ?= tt
+production:
+	$(SIGNOFF) sim signoff/tiq_window.toml production --corner tt --out build/production
+
+model:
+	$(SIGNOFF) sim signoff/tiq_window.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # CI
 test: pending pytest signoff
@@ -50,3 +68,11 @@ montecarlo:
 # Each block's shortest bench at the crossings that the sign-off corners miss
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml thresholds hysteresis delay startup loop mux -j $(JOBS) --out build/crossings
+
+# Gap yield from the recorded 200-sample run, drawn by the model
+yield:
+	$(PYTHON) model/yield_gap.py model/montecarlo_200.json --parts 200000
+
+# Codes of the model for a 1 ms buck-loop SENSE waveform, at one corner
+waveform: model
+	$(PYTHON) model/buck_waveform.py build/model/$(CORNER)/spec/model/$(CORNER)/model.json

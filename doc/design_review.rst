@@ -85,7 +85,8 @@ not built yet and where it stands on the pending list (``signoff/pending``).
      - moderate
      - model ramp at most 0.1 mV/ns, lag from a single-comparator ramp at the
        same slope
-     - not built yet: the model is pending (``model``)
+     - locked model row at every corner (model bench, whole-circuit ramp at
+       0.1 mV/ns); unit test ``test_lag_scales_with_slope_as_a_power_law``
    * - 10
      - VIN up with VDDL down leaves both 5 V latches with both inputs low, so
        the regulator may start by itself, and mux wells on a dead VDDL clamp
@@ -134,7 +135,9 @@ not built yet and where it stands on the pending list (``signoff/pending``).
      - the tester must give at least two clk edges after the pad and Q settle
        before the strobe's load edge; the production procedure issues them and
        the readout bench stops the clock between readings
-     - not built yet: pending (``readout_logic``, ``production``)
+     - readout bench (readings with the clock stopped, and codes that change one
+       edge before the load, which load the older code); production row, whose
+       procedure gives two clk edges before every load edge
 
 Review of the first circuit
 ---------------------------
@@ -226,8 +229,7 @@ new shifter free of ratioed inputs and of VREG current, with no hysteresis visib
      - none in the circuit. The code is valid only once VREG has settled, and the
        settling limit (20 us after EN) bounds that. The datasheet must say that the
        code is not valid before then.
-     - settling row (startup bench); the datasheet (not built yet, pending
-       ``datasheet``)
+     - settling row (startup bench); the datasheet's operating conditions
    * - S2
      - The input inverter's PMOS sees 0.3 V of gate drive with C_k at VREG 1.69 V and
        VDDL 1.98 V, and leaks 2.9 uA at ff, 125 C (about 20 uA for seven shifters).
