@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow production model yield waveform
+.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow production model yield waveform plots characteristics
 JOBS ?= 4
 
 all: thresholds
@@ -76,3 +76,20 @@ yield:
 # Codes of the model for a 1 ms buck-loop SENSE waveform, at one corner
 waveform: model
 	$(PYTHON) model/buck_waveform.py build/model/$(CORNER)/spec/model/$(CORNER)/model.json
+
+# DATASHEET
+# Curves from a whole sign-off run and the 200-sample run, in a venv of their own
+PLOTS_VENV := build/venv-plots
+plots: $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python doc/plots.py build/signoff/tiq_window/spec build/montecarlo/spec/thresholds --samples 200
+
+$(PLOTS_VENV)/installed:
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install matplotlib==3.11.2 numpy==2.4.6
+	touch $@
+
+# Table of characteristics in the datasheet and the README, from a whole sign-off run of
+# every configuration; RUN names that run
+characteristics:
+	@test -n "$(RUN)" || { echo "RUN must name the sign-off run" >&2; exit 1; }
+	$(PYTHON) doc/characteristics.py --run "$(RUN)"

@@ -19,6 +19,8 @@ set num_threads=1
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddl) v(sense_drive) v(fbin) i(vprobe)
 save v(xdut.vreg) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7)
 set failed = 0
+set wr_vecnames
+set wr_singlescale
 
 .include find_thresholds.ctl
 
@@ -105,14 +107,18 @@ foreach point $points
     end
   end
 
+  * Gain and phase are written for the datasheet. loop_heavy.txt is rewritten at each
+  * new lowest heavy-load margin, so it ends with the curve behind pm_heavy_deg.
   if $count = 0
     set pm_light = "$&margin"
     set fu_light = "$&unity_mhz"
+    wrdata loop_light.txt gain_db phase
   else
     if margin < $pm_heavy
       set pm_heavy = "$&margin"
       set fu_heavy = "$&unity_mhz"
       set sense_heavy = $point
+      wrdata loop_heavy.txt gain_db phase
     end
     if $resolved = 1
       let next = $resolved_count + 1

@@ -59,5 +59,30 @@ else
   echo "vcap_max_v = $&vcap_max"
   echo "vreg_off_v = $&vreg_off"
 end
+
+* WAVEFORM FOR THE DATASHEET
+* Every stride-th point, about 350 in all, is copied into a plot of its own so that
+* wrdata gets a matching time scale.
+let stride = floor(length(time) / 350)
+let kept = floor(length(time) / stride)
+let time_kept = vector(kept)
+let vreg_kept = vector(kept)
+let en_kept = vector(kept)
+let index = 0
+while index < kept
+  let time_kept[index] = time[index * stride]
+  let vreg_kept[index] = vreg[index * stride]
+  let en_kept[index] = v(en)[index * stride]
+  let index = index + 1
+end
+set tran_plot = $curplot
+setplot new
+let time_s = {$tran_plot}.time_kept
+let vreg_v = {$tran_plot}.vreg_kept
+let en_v = {$tran_plot}.en_kept
+setscale time_s
+set wr_vecnames
+set wr_singlescale
+wrdata startup_waveform.txt vreg_v en_v
 .endc
 .end
