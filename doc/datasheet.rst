@@ -1,0 +1,316 @@
+TIQ window quantizer
+====================
+
+Datasheet of the SKY130 analog IP tiq_window with its test-mode readout tiq_readout.
+
+Description
+-----------
+
+tiq_window is a clockless 3-bit window quantizer for the fast loop of a buck controller.
+It compares one analog input, SENSE, with seven thresholds 60 mV apart (T1 = 0.72 V to
+T7 = 1.08 V at 27 C) and gives a thermometer code Q1 to Q7 in the 1.62 to 1.98 V logic
+domain. Q_k is high while SENSE is above T_k. Each threshold is the switching point of a
+CMOS inverter whose width ratio sets it (threshold inverter quantization), so the IP has
+no reference ladder, no clock and no ladder current.
+
+The bank runs from its own rail, VREG, regulated from VIN against a 1.2 V reference. VREG
+is 1.80 V at 27 C and falls by 1.24 mV/K, which cancels most of the temperature drift of
+the switching points. Level shifters bring the bank's outputs into the VDDL domain, and
+a transmission-gate mux hands the bank input to a tester pad. On the tester, tiq_readout
+latches the code on a strobe and shifts it out serially, so that a production procedure
+can measure every threshold through the pad.
+
+::
+
+  VIN ──┬─────────────────────────────────────────┐
+  VREF ─┤ tiq_regulator (5T OTA + PMOS pass)       ├── VREG 1.80 V, -1.24 mV/K ──┐
+  IBIAS ┤ EN ── 5 V enable shifter ── CLR          │                             │
+        └────────────────────┬────────────────────┘                       ┌─────┴─────┐
+                             │ CLR                                        │ tiq_bank  │  C1..C7  ┌─────────────┐
+  SENSE ──┐                  └────────────────────────────────────────────┼───────────┼─────────►│ tiq_shifter │──► Q1..Q7
+  PAD ────┤ tiq_test_mux (5 V TGs, gates 0..VIN) ── IN ──────────────────►│ 7 x (inv1 │  (VREG)  │ x7, on VDDL │   (VDDL)
+  TEST ───┘                                                               │   + inv2) │          └─────────────┘
+                                                                          └───────────┘
+  Q1..Q7, STROBE, CLK, RST_N ──► tiq_readout (SystemVerilog, VDDL) ──► SDO, BUBBLE
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cell
+     - Direction
+     - Domain
+     - Function
+   * - VIN
+     - tiq_window
+     - supply
+     - 2.7 to 5.5 V
+     - regulator input, mux gate drive
+   * - VDDL
+     - tiq_window, tiq_readout
+     - supply
+     - 1.62 to 1.98 V
+     - shifters, enable and test inputs, readout
+   * - VSS
+     - tiq_window, tiq_readout
+     - ground
+     -
+     -
+   * - VREF
+     - tiq_window
+     - input
+     - 1.2 V
+     - reference of the regulator, from a source of up to 10 kohm
+   * - IBIAS
+     - tiq_window
+     - input
+     - VIN
+     - 5 uA bias current sunk by the IP, from a source on VIN
+   * - EN
+     - tiq_window
+     - input
+     - VDDL
+     - high enables the regulator; low forces Q1 to Q7 low
+   * - SENSE
+     - tiq_window
+     - analog input
+     - 0 to 1.98 V
+     - quantizer input, selected while TEST is low
+   * - PAD
+     - tiq_window
+     - analog input
+     - 0 to 1.98 V
+     - tester input, selected while TEST is high
+   * - TEST
+     - tiq_window
+     - input
+     - VDDL
+     - selects PAD in place of SENSE
+   * - Q1 to Q7
+     - tiq_window
+     - output
+     - VDDL
+     - thermometer code, Q_k high above T_k
+   * - clk
+     - tiq_readout
+     - input
+     - VDDL
+     - tester clock, 50 MHz at most
+   * - rst_n
+     - tiq_readout
+     - input
+     - VDDL
+     - asynchronous reset, active low; clears the bubble flag
+   * - strobe
+     - tiq_readout
+     - input
+     - VDDL
+     - synchronous to clk; a clk edge with strobe high loads the code
+   * - code[6:0]
+     - tiq_readout
+     - input
+     - VDDL
+     - Q7 to Q1 (code[0] is Q1)
+   * - sdo
+     - tiq_readout
+     - output
+     - VDDL
+     - serial code, Q7 first
+   * - bubble
+     - tiq_readout
+     - output
+     - VDDL
+     - set by a loaded code that is not a thermometer code, cleared only by rst_n
+
+Absolute maximum ratings
+------------------------
+
+Stresses beyond these can damage the IP. The bank and the shifters are thin-oxide
+(1.8 V) devices, and the regulator and the mux are 5 V devices.
+
+=====================  ======================  =============================================
+Parameter              Range                   Reason
+=====================  ======================  =============================================
+VIN                    -0.3 to 5.5 V           5 V devices (g5v0d10v5)
+VDDL                   -0.3 to 1.98 V          thin-oxide devices
+SENSE, PAD             -0.3 to 1.98 V          the selected input reaches the thin-oxide
+                                               gates of the bank
+Junction temperature   -40 to 125 C            the specified range of every figure below
+=====================  ======================  =============================================
+
+VREG is made inside the IP and stays at or below 1.98 V in every mode (rows vreg_peak
+and step_vreg below). With EN low at VIN 5.5 V the compensation capacitors of the
+regulator see at most 2.75 V (row cap_stress).
+
+Operating conditions
+--------------------
+
+=====================  =================================================================
+Condition              Value
+=====================  =================================================================
+VIN                    2.7 to 5.5 V
+VDDL                   1.62 to 1.98 V
+VREF                   1.2 V from a bench reference with up to 10 kohm output resistance
+IBIAS                  5 uA from a source on VIN
+Temperature            -40 to 125 C
+SENSE                  driven through 1 kohm or less; the thresholds span 0.64 to 1.20 V
+                       over the five corners and -40 to 125 C (drift bench)
+Code valid             20 us after EN rises (the settling limit). While VREG ramps after
+                       EN, the thresholds ramp with it and the code is not valid.
+Power-up               either supply may come first. With VIN up and VDDL absent the
+                       regulator stays off and SENSE is selected (rows vreg_before_en and
+                       sense_leak).
+=====================  =================================================================
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the CI run of commit b0440ca (``.ci/run`` on a clean clone,
+2026-12-25), which runs ``signoff run`` on the three configurations in signoff/, and so
+do the other figures of this datasheet unless a design note is named. The table gives
+every row of the specification and every project row, with its limit, the typical figure
+(tt: VIN 3.6 V, 27 C, VDDL 1.80 V), the worst figure over the five corners of the
+sign-off configuration and the corner where it occurs. The corners are tt, ss (VIN
+2.7 V, -40 C, VDDL 1.62 V, high R and C), ff (5.5 V, 125 C, 1.98 V, low R and C), sf
+(fast NMOS and slow PMOS, 2.7 V, 125 C, 1.62 V) and fs (slow NMOS and fast PMOS, 5.5 V,
+-40 C, 1.62 V). Rows with a temperature or VDDL in "Worst at" are also run at those
+points at every corner, and rows with "sample" run 20 fixed-seed mismatch samples.
+
+In the whole circuit the bank and the seven shifters are the netlists extracted from
+their layouts, and the regulator, the mux and the enable shifter are still schematic,
+with estimated wire loads on the nets between blocks. The readout rows come from its
+Icarus benches and from the routed netlist of the stock flow, timed at the kit's
+ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate.
+
+.. include:: characteristics.rst
+
+The specification's stretch goal of absolute thresholds within 30 mV of nominal is not
+met. The thresholds are untrimmed and move with process by up to about 100 mV at the
+skewed corners, while their spacing holds. The other stretch goal, transition noise below
+1 mV rms, is an estimate from .noise, because ngspice's devices are silent in transient.
+
+Main curves
+-----------
+
+The curves are drawn by doc/plots.py (``make plots``) from the run folders of the same
+sign-off run, and the gap histogram from the 200-sample run of ``make montecarlo`` on the
+circuit of commit e86334a, which that run also simulates. Each title names the corner and
+the extracted cells.
+
+.. image:: figures/thresholds.png
+
+Thresholds against temperature at each corner (drift bench). The sloped rail holds the
+spread of each threshold to about 48 mV over -40 to 125 C.
+
+.. image:: figures/gap_histogram.png
+
+Smallest adjacent gap of each of 200 mismatch samples at sf, -40 C, the worst point of
+the gap row. The smallest is 34.4 mV, as in the design note "200-sample mismatch run". Drawn from the sigmas of that run,
+200,000 parts by the model show no gap below 25 mV (design note "Records made with the
+model").
+
+.. image:: figures/delay_overdrive.png
+
+Delay of each comparator with its shifter against input overdrive, at tt, from the
+model bench's single-comparator steps. The whole-circuit delay at 20 mV adds the source,
+the mux and the VREG disturbance of the step (row delay).
+
+.. image:: figures/current.png
+
+VIN current against SENSE at tt. The current peaks where comparators are in transition.
+
+.. image:: figures/loop_gain.png
+
+Regulator loop gain at the lightest bank load and at the heavy-load point with the lowest
+phase margin, at tt. At the heavy-load point, just at T7, the bank loads VREG with a
+negative conductance, so the loop gain starts at -180 deg and rises towards the crossing.
+The margin is read at the crossing, and the step, ramp and hysteresis benches, which pass
+SENSE through every threshold, show no instability.
+
+.. image:: figures/startup.png
+
+VREG over EN low, high and low, at tt.
+
+Error and noise model
+---------------------
+
+A Python model (``model/tiq_model.py``) gives each threshold as a function of VREG,
+temperature and ramp slope, with its step delay against overdrive and its input-referred
+transition noise. Its parameters come from block simulations at each corner: the bank on
+a bench rail, the comparators with their shifters on ramps and steps, and the regulator
+with the real bank. The model bench then runs a whole-circuit ramp at 0.1 mV/ns and
+compares thresholds (row model, design note "Model bench"). The lag of a ramp comes from
+a single-comparator ramp at the same slope. ``make yield`` and ``make waveform`` use the
+model for records too long for CI.
+
+Production test
+---------------
+
+The production procedure (``production/``) runs on the tester with TEST high. Each
+reading sets PAD, waits 2 us with the clock stopped, gives two clk edges so that the
+synchroniser holds the settled code, loads it with strobe high on the next edge, and
+shifts the seven bits out on six more edges, Q7 first. rst_n must be released with the
+clock stopped. The procedure reads the part in two bursts:
+
+- a coarse ramp of PAD over 550 to 1250 mV in 20 mV steps, up and then down, which
+  locates each threshold,
+- a fine ramp in 1 mV steps across every coarse step that held a crossing, up and then
+  down.
+
+Each threshold is the midpoint of the last level before its crossing and the first level
+after it. The procedure uses at most 400 pad levels (368 for seven separate crossings).
+A capture with the wrong bit count, a bubble flag or a non-thermometer code, a code that
+goes backwards on a monotonic ramp, or a missing level stops it with an error, and no
+threshold is returned.
+
+========================  ===========================================================
+Bin                       Condition, checked in this order
+========================  ===========================================================
+gap_rising                an adjacent gap of the rising thresholds is below 25 mV
+gap_falling               an adjacent gap of the falling thresholds is below 25 mV
+hysteresis                a rising and a falling threshold differ by more than 4 mV
+pass                      none of the above
+========================  ===========================================================
+
+The production row runs the procedure on the whole transistor circuit at tt with the
+readout logic in the same ngspice simulation (Icarus through d_cosim), and compares its
+thresholds with those of a direct SENSE ramp.
+
+Layout
+------
+
+The bank and the shifter are drawn by Magic Tcl scripts from the kit's device generators
+(design notes "Bank layout" and "Shifter layout"), with DRC and LVS clean in their own
+sign-off configurations. The regulator and the mux are not drawn. The readout is placed
+and routed by the stock flow.
+
+============  ===============  ============  ==================================================
+Cell          Size             Area          Note
+============  ===============  ============  ==================================================
+tiq_bank      49.3 x 20.6 um   1016.8 um2    seven comparators in threshold order, dummies
+                                             at each row end, IN on a spine
+tiq_shifter   6.35 x 5.70 um   36.2 um2      seven instances in the whole circuit
+tiq_readout   60 x 60 um die   3600 um2      22 flip-flops, sky130hd, routed with no violation
+============  ===============  ============  ==================================================
+
+.. image:: tiq_bank_layout.png
+
+.. image:: tiq_shifter_layout.png
+
+Open items
+----------
+
+Every row of the specification is built and met, apart from the stretch goal of absolute
+thresholds, and all three sign-off configurations end with SIGNOFF PASS in the run named
+above. The items below stay open.
+
+- The regulator, the mux and the enable shifter are not drawn, so every whole-circuit row
+  is met on the schematic of those blocks, with the bank and the shifters extracted.
+- The absolute error (stretch) is 99.3 mV at sf, against 30 mV. It gates nothing, and
+  reaching it needs trim, which is later work.
+- One planted slip, the PAD gate's PMOS gated by sel_pad, is caught by no check. It is
+  kept in tests/cases/faults/ and listed as a miss in signoff/pending (design note
+  "Model bench").
