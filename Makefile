@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow production model yield waveform plots characteristics
+.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow production model model-drift yield waveform plots characteristics
 JOBS ?= 4
 
 all: thresholds
@@ -68,6 +68,12 @@ montecarlo:
 # Each block's shortest bench at the crossings that the sign-off corners miss
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml thresholds hysteresis delay startup loop mux -j $(JOBS) --out build/crossings
+
+# The model's thresholds at -40, 27 and 125 C against the drift bench, at one corner
+model-drift: model
+	$(SIGNOFF) sim signoff/tiq_window.toml drift --corner $(CORNER) --out build/drift/$(CORNER)
+	$(PYTHON) model/against_drift.py build/model/$(CORNER)/spec/model/$(CORNER)/model.json \
+	  build/drift/$(CORNER)/spec/drift/$(CORNER)/run.log
 
 # Gap yield from the recorded 200-sample run, drawn by the model
 yield:

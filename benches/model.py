@@ -14,6 +14,8 @@ OVERDRIVES = (5, 10, 20, 50)  # mV
 VREG_DELTA_MV = 20.0
 MARGIN_MV = 60.0             # ramp span past T1 and T7
 WINDOW_MV = (500.0, 1300.0)  # the DC sweeps' span
+WIDE_MV = (300.0, 1600.0)    # the span of the sweeps at other temperatures
+TEMPERATURES = (-40.0, 27.0, 125.0)
 
 
 # NGSPICE
@@ -52,6 +54,11 @@ def simulate(name, title, includes, settings):
     return read_figures(text)
 
 
+def design_rail(temp):
+    """The rail's design value in V, 1.80 V at 27 C falling 1.24 mV/K."""
+    return 1.80 - 1.24e-3 * (temp - 27)
+
+
 def bench(name):
     return os.path.join(ROOT, "benches", "model", f"{name}.spice")
 
@@ -60,15 +67,19 @@ def bench(name):
 
 def main():
     temp = float(environment("SIGNOFF_TEMP"))
-    temp_other = temp + 20 if temp + 20 <= 125 else temp - 20
-    # the rail's design value, 1.80 V at 27 C falling 1.24 mV/K
-    vreg_bench = 1.80 - 1.24e-3 * (temp - 27)
+    # the other two of -40, 27 and 125 C, or both ends where the corner sits between them
+    temps_other = [other for other in TEMPERATURES if other != temp]
+    if len(temps_other) != 2:
+        temps_other = [TEMPERATURES[0], TEMPERATURES[-1]]
+    vreg_bench = design_rail(temp)
+    rails_other = [design_rail(other) for other in temps_other]
 
     # BLOCKS
     # The static thresholds place the rail's input levels, the steps and the ramps' span.
     static_figures = simulate("static", "TIQ model, bank alone on a bench rail", [bench("static")],
                               {"vreg_bench": vreg_bench, "vreg_delta": VREG_DELTA_MV / 1000,
-                               "temp_bench": temp, "temp_other": temp_other})
+                               "temp_bench": temp, "temps_other": temps_other,
+                               "rails_other": rails_other})
     rises = [figure(static_figures, f"static_rise{index}_mv", *WINDOW_MV)
              for index in range(1, COMPARATORS + 1)]
     falls = [figure(static_figures, f"static_fall{index}_mv", *WINDOW_MV)
@@ -79,7 +90,7 @@ def main():
     ramp_high = (rises[-1] + MARGIN_MV) / 1000
     rail_figures = simulate("rail", "TIQ model, regulator with the bank", [bench("rail")],
                             {"levels": [level / 1000 for level in rises],
-                             "temp_bench": temp, "temp_other": temp_other})
+                             "temp_bench": temp, "temps_other": temps_other})
     ramp_figures = simulate("comparator", "TIQ model, comparators on a bench rail",
                             [bench("comparator")],
                             {"vreg_bench": vreg_bench, "slopes": SLOPES, "overdrives": OVERDRIVES,
@@ -89,11 +100,13 @@ def main():
     comparator_figures = dict(static_figures, **ramp_figures)
     context = {"window_low_mv": WINDOW_MV[0], "window_high_mv": WINDOW_MV[1],
                "vreg_mv": 1000 * vreg_bench, "vreg_delta_mv": VREG_DELTA_MV,
-               "temp_c": temp, "temp_other_c": temp_other}
+               "temp_c": temp, "temps_other_c": temps_other,
+               "rails_other_mv": [1000 * rail for rail in rails_other],
+               "wide_low_mv": WIDE_MV[0], "wide_high_mv": WIDE_MV[1]}
     quantizer = Quantizer(
         [comparator_from(comparator_figures, index, context, SLOPES, OVERDRIVES)
          for index in range(1, COMPARATORS + 1)],
-        rail_from(rail_figures, rises, temp, temp_other))
+        rail_from(rail_figures, rises, temp, temps_other))
 
     # WHOLE CIRCUIT
     whole = simulate("ramp", "TIQ model, whole-circuit ramp",

@@ -239,7 +239,8 @@ Error and noise model
 
 A Python model (``model/tiq_model.py``) gives each threshold as a function of VREG,
 temperature and ramp slope, with its step delay against overdrive and its input-referred
-transition noise. Its parameters come from block simulations at each corner: the bank on
+transition noise. Against the drift bench it holds every threshold within 0.5 mV at -40,
+27 and 125 C at every corner (design note "Model bench"). Its parameters come from block simulations at each corner: the bank on
 a bench rail, the comparators with their shifters on ramps and steps, and the regulator
 with the real bank. The model bench then runs a whole-circuit ramp at 0.1 mV/ns and
 compares thresholds (row model, design note "Model bench"). The lag of a ramp comes from

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 import numpy as np
 
 COMPARATORS = 7
-NOMINAL_MV = [720.0 + 60.0 * index for index in range(COMPARATORS)]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 
 
@@ -53,7 +52,9 @@ class Comparator:
     rail_mv: float           # bench rail
     temp_c: float            # bench temperature
     rail_gain: float         # dT/dVREG, mV/mV
-    temp_gain: float         # dT/dtemp at a fixed rail, mV/K
+    temps_c: tuple           # three temperatures, the bench's first
+    temp_rails_mv: tuple     # the bench rail at each, the rail's design value there
+    temp_shift_mv: tuple     # threshold shift at each, on that rail
     slopes: tuple            # ramp slopes of the lag measurement, mV/ns
     lag_rise_mv: tuple       # ramp threshold above the static one, at each slope
     lag_fall_mv: tuple       # ramp threshold below the static one, at each slope
@@ -63,8 +64,9 @@ class Comparator:
 
     def static(self, vreg_mv, temp_c, rising=True):
         start = self.rise_mv if rising else self.fall_mv
-        return (start + self.rail_gain * (vreg_mv - self.rail_mv)
-                + self.temp_gain * (temp_c - self.temp_c))
+        rail = through(self.temps_c, self.temp_rails_mv, temp_c)
+        return (start + through(self.temps_c, self.temp_shift_mv, temp_c)
+                + self.rail_gain * (vreg_mv - rail))
 
     def lag(self, slope, rising=True):
         """Ramp lag in mV at a slope in mV/ns, zero for a static input."""
@@ -100,6 +102,18 @@ def fit_delay(overdrives_mv, delays_ns):
     return float(fixed), float(integral)
 
 
+def through(xs, ys, x):
+    """The polynomial through every point (xs, ys), at x: a parabola through three."""
+    total = 0.0
+    for index, (x_index, y_index) in enumerate(zip(xs, ys)):
+        weight = 1.0
+        for other, x_other in enumerate(xs):
+            if other != index:
+                weight *= (x - x_other) / (x_index - x_other)
+        total += weight * y_index
+    return total
+
+
 # RAIL
 # VREG at each input level, from the regulator with the real bank, moved by temperature.
 
@@ -108,11 +122,12 @@ class Rail:
     levels_mv: tuple
     vreg_mv: tuple
     temp_c: float
-    temp_gain: float         # dVREG/dtemp, mV/K
+    temps_c: tuple           # three temperatures, the bench's among them
+    temp_shift_mv: tuple     # VREG shift at each, IN at the fourth level
 
     def vreg(self, in_mv, temp_c):
         return (float(np.interp(in_mv, self.levels_mv, self.vreg_mv))
-                + self.temp_gain * (temp_c - self.temp_c))
+                + through(self.temps_c, self.temp_shift_mv, temp_c))
 
 
 # QUANTIZER
@@ -194,7 +209,7 @@ def load(parameters):
     try:
         rail = parameters["rail"]
         rail = Rail(tuple(rail["levels_mv"]), tuple(rail["vreg_mv"]), rail["temp_c"],
-                    rail["temp_gain"])
+                    tuple(rail["temps_c"]), tuple(rail["temp_shift_mv"]))
         comparators = [Comparator(**{key: tuple(value) if isinstance(value, list) else value
                                      for key, value in part.items()})
                        for part in parameters["comparators"]]
@@ -214,11 +229,14 @@ def comparator_from(figures, index, bench, slopes, overdrives):
     fall = figure(figures, f"static_fall{index}_mv", *window)
     plus = figure(figures, f"rail_plus{index}_mv", *window)
     minus = figure(figures, f"rail_minus{index}_mv", *window)
-    other = figure(figures, f"temp_rise{index}_mv", *window)
     rail_gain = (plus - minus) / (2 * bench["vreg_delta_mv"])
     if not 0 < rail_gain < 1:
         raise ModelInputError(f"comparator {index}: rail gain {rail_gain:.3f} is outside 0 to 1")
-    temp_gain = (other - rise) / (bench["temp_other_c"] - bench["temp_c"])
+    temps = (bench["temp_c"],) + tuple(bench["temps_other_c"])
+    rails = (bench["vreg_mv"],) + tuple(bench["rails_other_mv"])
+    wide = (bench["wide_low_mv"], bench["wide_high_mv"])
+    shifts = (0.0,) + tuple(figure(figures, f"temp{number}_rise{index}_mv", *wide) - rise
+                            for number in range(1, len(temps)))
 
     lag_rise = []
     lag_fall = []
@@ -234,15 +252,16 @@ def comparator_from(figures, index, bench, slopes, overdrives):
                   for overdrive in overdrives]
         fits.append(fit_delay(overdrives, delays))
     noise = figure(figures, f"noise{index}_uv", 0.001, 1e4) / 1000
-    return Comparator(rise, fall, bench["vreg_mv"], bench["temp_c"], rail_gain, temp_gain,
+    return Comparator(rise, fall, bench["vreg_mv"], bench["temp_c"], rail_gain, temps, rails, shifts,
                       tuple(slopes), tuple(lag_rise), tuple(lag_fall), fits[0], fits[1], noise)
 
 
-def rail_from(figures, levels_mv, temp_c, temp_other_c):
+def rail_from(figures, levels_mv, temp_c, temps_other_c):
     """The rail from the regulator bench, IN at seven ascending levels, the fourth of them
-    repeated at another temperature."""
+    repeated at each other temperature."""
     if len(levels_mv) != COMPARATORS or list(levels_mv) != sorted(levels_mv):
         raise ModelInputError("the rail needs seven ascending input levels")
     vreg = [figure(figures, f"vreg{index}_mv", 1000, 1980) for index in range(1, COMPARATORS + 1)]
-    other = figure(figures, "vreg_other_temp_mv", 1000, 1980)
-    return Rail(tuple(levels_mv), tuple(vreg), temp_c, (other - vreg[3]) / (temp_other_c - temp_c))
+    shifts = (0.0,) + tuple(figure(figures, f"vreg_temp{number}_mv", 1000, 1980) - vreg[3]
+                            for number in range(1, len(temps_other_c) + 1))
+    return Rail(tuple(levels_mv), tuple(vreg), temp_c, (temp_c,) + tuple(temps_other_c), shifts)

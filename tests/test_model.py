@@ -13,7 +13,8 @@ from tiq_model import (Comparator, ModelInputError, Quantizer, Rail, comparator_
 
 def comparator(**changes):
     values = dict(rise_mv=900.0, fall_mv=899.0, rail_mv=1800.0, temp_c=27.0, rail_gain=0.5,
-                  temp_gain=0.2, slopes=(0.1, 0.05), lag_rise_mv=(1.6, 1.0), lag_fall_mv=(2.0, 1.0),
+                  temps_c=(27.0, -40.0, 125.0), temp_rails_mv=(1800.0, 1883.08, 1678.48),
+                  temp_shift_mv=(0.0, -20.0, 30.0), slopes=(0.1, 0.05), lag_rise_mv=(1.6, 1.0), lag_fall_mv=(2.0, 1.0),
                   delay_up=(2.0, 80.0), delay_down=(3.0, 100.0), noise_mv=0.05)
     values.update(changes)
     return Comparator(**values)
@@ -24,8 +25,23 @@ def comparator(**changes):
 def test_static_threshold_follows_rail_and_temperature():
     part = comparator()
     assert part.static(1820.0, 27.0) == pytest.approx(910.0)
-    assert part.static(1800.0, 37.0) == pytest.approx(902.0)
-    assert part.static(1780.0, 17.0, rising=False) == pytest.approx(899.0 - 10.0 - 2.0)
+    # at another temperature the rail gain counts from the rail's design value there
+    assert part.static(1678.48, 125.0) == pytest.approx(930.0)
+    assert part.static(1688.48, 125.0) == pytest.approx(935.0)
+    assert part.static(1863.08, -40.0, rising=False) == pytest.approx(899.0 - 20.0 - 10.0)
+    # between the three temperatures, on the parabola through them
+    shift = tiq_model.through((27.0, -40.0, 125.0), (0.0, -20.0, 30.0), 76.0)
+    rail = tiq_model.through((27.0, -40.0, 125.0), (1800.0, 1883.08, 1678.48), 76.0)
+    assert part.static(rail, 76.0) == pytest.approx(900.0 + shift)
+
+
+def test_parabola_through_three_points():
+    # y = 2 + 3 x - x^2
+    xs = (-1.0, 0.5, 4.0)
+    ys = tuple(2 + 3 * x - x * x for x in xs)
+    assert tiq_model.through(xs, ys, 2.0) == pytest.approx(4.0)
+    assert tiq_model.through(xs, ys, -3.0) == pytest.approx(-16.0)
+    assert tiq_model.through(xs[::-1], ys[::-1], 2.0) == pytest.approx(4.0)
 
 
 def test_lag_is_the_measured_value_at_each_measured_slope():
@@ -69,13 +85,15 @@ def test_delay_equation_and_fit():
 
 
 def test_rail_interpolates_and_follows_temperature():
-    rail = Rail((700.0, 800.0, 900.0), (1801.0, 1803.0, 1802.0), 27.0, -1.24)
+    rail = Rail((700.0, 800.0, 900.0), (1801.0, 1803.0, 1802.0), 27.0, (27.0, -40.0, 125.0),
+                (0.0, 83.1, -121.5))
     assert rail.vreg(750.0, 27.0) == pytest.approx(1802.0)
-    assert rail.vreg(900.0, 127.0) == pytest.approx(1802.0 - 124.0)
+    assert rail.vreg(900.0, 125.0) == pytest.approx(1802.0 - 121.5)
+    assert rail.vreg(900.0, -40.0) == pytest.approx(1802.0 + 83.1)
 
 
 def test_quantizer_uses_the_rail_at_each_threshold():
-    rail = Rail((800.0, 1000.0), (1810.0, 1830.0), 27.0, 0.0)
+    rail = Rail((800.0, 1000.0), (1810.0, 1830.0), 27.0, (27.0, -40.0, 125.0), (0.0, 0.0, 0.0))
     part = comparator(rail_gain=0.5, lag_rise_mv=(1.0, 0.5), lag_fall_mv=(1.0, 0.5))
     model = Quantizer([part], rail)
     # VREG at 900 mV is 1820 mV, so the static threshold is 900 + 0.5 * 20 = 910 mV, where
@@ -105,13 +123,15 @@ def test_switching_waits_for_the_integral_and_the_fixed_delay():
 # BLOCK RESULTS
 
 CONTEXT = {"window_low_mv": 500.0, "window_high_mv": 1300.0, "vreg_mv": 1800.0,
-           "vreg_delta_mv": 20.0, "temp_c": 27.0, "temp_other_c": 47.0}
+           "vreg_delta_mv": 20.0, "temp_c": 27.0, "temps_other_c": (-40.0, 125.0),
+           "rails_other_mv": (1883.08, 1678.48), "wide_low_mv": 300.0, "wide_high_mv": 1600.0}
 
 
 def figures_for(index=1):
     figures = {f"static_rise{index}_mv": 900.0, f"static_fall{index}_mv": 899.5,
                f"rail_plus{index}_mv": 910.0, f"rail_minus{index}_mv": 890.0,
-               f"temp_rise{index}_mv": 904.0, f"noise{index}_uv": 50.0,
+               f"temp1_rise{index}_mv": 870.0, f"temp2_rise{index}_mv": 950.0,
+               f"noise{index}_uv": 50.0,
                f"ramp1_rise{index}_mv": 901.6, f"ramp1_fall{index}_mv": 897.5,
                f"ramp2_rise{index}_mv": 901.0, f"ramp2_fall{index}_mv": 898.5}
     for overdrive in (5, 10, 20, 50):
@@ -123,7 +143,9 @@ def figures_for(index=1):
 def test_comparator_from_block_results():
     part = comparator_from(figures_for(), 1, CONTEXT, (0.1, 0.05), (5, 10, 20, 50))
     assert part.rail_gain == pytest.approx(0.5)
-    assert part.temp_gain == pytest.approx(0.2)
+    assert part.temps_c == (27.0, -40.0, 125.0)
+    assert part.temp_rails_mv == (1800.0, 1883.08, 1678.48)
+    assert part.temp_shift_mv == pytest.approx((0.0, -30.0, 50.0))
     assert part.lag_rise_mv == pytest.approx((1.6, 1.0))
     assert part.lag_fall_mv == pytest.approx((2.0, 1.0))
     assert part.delay_up == pytest.approx((2.0, 80.0))
@@ -140,7 +162,7 @@ def test_missing_block_result_fails(name):
         comparator_from(figures, 1, CONTEXT, (0.1, 0.05), (5, 10, 20, 50))
 
 
-@pytest.mark.parametrize("name, value", [("static_rise1_mv", -1.0), ("temp_rise1_mv", math.nan),
+@pytest.mark.parametrize("name, value", [("static_rise1_mv", -1.0), ("temp2_rise1_mv", math.nan),
                                          ("rail_plus1_mv", 870.0), ("ramp1_rise1_mv", 899.0)])
 def test_garbled_block_result_fails(name, value):
     figures = figures_for()
@@ -160,20 +182,20 @@ def test_log_with_a_garbled_number_fails():
 def test_rail_from_block_results():
     levels = [720.0 + 60.0 * index for index in range(7)]
     figures = {f"vreg{index}_mv": 1800.0 + index for index in range(1, 8)}
-    figures["vreg_other_temp_mv"] = 1804.0 - 24.8
-    rail = rail_from(figures, levels, 27.0, 47.0)
-    assert rail.temp_gain == pytest.approx(-1.24)
+    figures["vreg_temp1_mv"] = 1804.0 + 83.0
+    figures["vreg_temp2_mv"] = 1804.0 - 122.0
+    rail = rail_from(figures, levels, 27.0, (-40.0, 125.0))
+    assert rail.temp_shift_mv == pytest.approx((0.0, 83.0, -122.0))
     assert rail.vreg(750.0, 27.0) == pytest.approx(1801.5)
+    assert rail.vreg(900.0, 125.0) == pytest.approx(1804.0 - 122.0)
     del figures["vreg5_mv"]
     with pytest.raises(ModelInputError, match="vreg5_mv"):
-        rail_from(figures, levels, 27.0, 47.0)
+        rail_from(figures, levels, 27.0, (-40.0, 125.0))
     with pytest.raises(ModelInputError):
-        rail_from({**figures, "vreg5_mv": 1805.0}, levels[::-1], 27.0, 47.0)
-
-
-def test_nominal_thresholds():
-    assert tiq_model.NOMINAL_MV[0] == 720.0
-    assert tiq_model.NOMINAL_MV[6] == 1080.0
+        rail_from({**figures, "vreg5_mv": 1805.0}, levels[::-1], 27.0, (-40.0, 125.0))
+    with pytest.raises(ModelInputError, match="vreg_temp2_mv"):
+        rail_from({key: value for key, value in figures.items() if key != "vreg_temp2_mv"}
+                  | {"vreg5_mv": 1805.0}, levels, 27.0, (-40.0, 125.0))
 
 
 # RECORDED RUNS
@@ -212,3 +234,22 @@ def test_wrong_codes_count_bubbles_and_codes_outside_the_window():
     bubbled[1, 150:152] = False
     wrong, bubbles, *_ = buck_waveform.wrong_codes(time, sense, bubbled, thresholds, 0.5)
     assert np.count_nonzero(bubbles) == 2 and np.count_nonzero(wrong) == 2
+
+
+def test_model_against_drift_bench():
+    import against_drift
+    rail = Rail((800.0, 1000.0), (1800.0, 1800.0), 27.0, (27.0, -40.0, 125.0),
+                (0.0, 83.08, -121.52))
+    parts = [comparator(rise_mv=720.0 + 60.0 * index, rail_gain=0.0) for index in range(7)]
+    model = Quantizer(parts, rail)
+    figures = {}
+    for tag, shift in (("m40", -20.0), ("27", 0.0), ("125", 30.0)):
+        for index in range(7):
+            figures[f"t{index + 1}_{tag}_mv"] = 720.0 + 60.0 * index + shift
+    figures["t7_125_mv"] += 2.0
+    table = against_drift.differences(model, figures)
+    assert max(abs(value) for value in table[-40.0]) == pytest.approx(0.0, abs=1e-9)
+    assert table[125.0][6] == pytest.approx(-2.0)
+    del figures["t3_m40_mv"]
+    with pytest.raises(ModelInputError, match="t3_m40_mv"):
+        against_drift.differences(model, figures)

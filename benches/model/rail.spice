@@ -1,5 +1,6 @@
 * Regulator with the real bank, VREG at each threshold, for the model
-* The runner writes model_settings.ctl with levels (V), temp_bench and temp_other.
+* The runner writes model_settings.ctl with levels (V), temp_bench and temps_other, the two
+* other temperatures.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 xreg vin vddl 0 vref ibias en fb fb vreg clr tiq_regulator
@@ -61,19 +62,24 @@ foreach level $levels
   set index = "$&index"
   let rest_end = rest_end + 2u
   let at_time = rest_end - 1n
-  let vreg_mv = -1
+  let vreg_v = -0.001
   meas tran vreg_v find v(vreg) at=$&at_time
   let vreg_mv = 1000 * vreg_v
   echo "vreg$index$mv = $&vreg_mv"
 end
 
 * RAIL AGAINST TEMPERATURE
-* IN at the middle level, at another temperature
-option temp = $temp_other
+* IN at the fourth level, at each other temperature
 alter @vin[pwl] = [ 0 $levels[4] 1 $levels[4] ]
-tran 5n 8u 0 20n
-let vreg_mv = -1
-meas tran vreg_v find v(vreg) at=7.999u
-let vreg_mv = 1000 * vreg_v
-echo "vreg_other_temp$mv = $&vreg_mv"
+set index = 0
+foreach other_temp $temps_other
+  let index = $index + 1
+  set index = "$&index"
+  option temp = $other_temp
+  tran 5n 8u 0 20n
+  let vreg_v = -0.001
+  meas tran vreg_v find v(vreg) at=7.999u
+  let vreg_mv = 1000 * vreg_v
+  echo "vreg_temp$index$mv = $&vreg_mv"
+end
 .endc

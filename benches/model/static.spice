@@ -1,5 +1,7 @@
 * Bank alone on a bench rail: static thresholds, their sensitivities and noise, for the model
-* The runner writes model_settings.ctl with vreg_bench, vreg_delta, temp_bench and temp_other.
+* The runner writes model_settings.ctl with vreg_bench, vreg_delta, temp_bench, and
+* temps_other and rails_other, the two other temperatures and the rail's design value at
+* each.
 * The shifters are left out because a DC sweep through their latches takes ten times as
 * long. A comparator's output C_k swings across VREG within about 2 mV of IN, so the
 * shifter moves the point where Q_k switches by well under 0.1 mV, and what it adds is
@@ -32,6 +34,7 @@ set mv = _mv
 set uv = _uv
 set plus = _plus
 set minus = _minus
+set rise = _rise
 save v(in) v(vreg) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 
 * STATIC THRESHOLDS
@@ -83,17 +86,26 @@ end
 alter vvreg dc = $vreg_bench
 
 * TEMPERATURE SENSITIVITY
-* same rail, another temperature
-option temp = $temp_other
-dc vin 0.5 1.3 0.25m
-foreach k 1 2 3 4 5 6 7
-  let each_v = -0.001
-  let edge = v(c$k) - v(vreg) / 2
-  meas dc each_v find v(in) when edge=0 rise=1
-  let each_mv = 1000 * each_v
-  echo "temp_rise$k$mv = $&each_mv"
+* At each other temperature the rail takes its design value there, so that the rail gain
+* only has to carry the regulator's small departure from it. The sweep is wider because
+* the thresholds move with temperature.
+set index = 0
+foreach other_temp $temps_other
+  let index = $index + 1
+  set index = "$&index"
+  option temp = $other_temp
+  alter vvreg dc = $rails_other[$index]
+  dc vin 0.3 1.6 0.25m
+  foreach k 1 2 3 4 5 6 7
+    let each_v = -0.001
+    let edge = v(c$k) - v(vreg) / 2
+    meas dc each_v find v(in) when edge=0 rise=1
+    let each_mv = 1000 * each_v
+    echo "temp$index$rise$k$mv = $&each_mv"
+  end
 end
 option temp = $temp_bench
+alter vvreg dc = $vreg_bench
 
 * NOISE
 * Input-referred noise at each static rising threshold, taken at inverter 1's output and

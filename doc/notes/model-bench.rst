@@ -3,22 +3,24 @@ Model bench
 
 The model (``model/tiq_model.py``) gives each threshold as
 
-    T_k = T0_k + G_k (VREG_k - V_bench) + K_k (temp - temp_bench) +/- L_k(s)
+    T_k = T0_k + S_k(temp) + G_k (VREG_k(temp) - V_design(temp)) +/- L_k(s)
 
-where T0_k is the static threshold of comparator k on a bench rail V_bench, G_k and K_k
-its sensitivities to the rail and to temperature, VREG_k the rail that the regulator
+where T0_k is the static threshold of comparator k on a bench rail at the rail's design
+value V_design (1.80 V at 27 C, -1.24 mV/K), S_k(temp) its shift with temperature on
+that design rail, G_k its sensitivity to the rail, VREG_k the rail that the regulator
 gives with IN at T_k, and L_k(s) the lag of a ramp of slope s, added on the way up and
-subtracted on the way down. The model bench (``benches/model.py``) measures every term
+subtracted on the way down. S_k and the temperature shift of VREG are parabolas through
+-40, 27 and 125 C. The model bench (``benches/model.py``) measures every term
 at the corner it runs at and then judges the model against a whole-circuit ramp at
 0.1 mV/ns, up and back down.
 
-- Static deck: the bank alone on a bench rail at the rail's design value (1.80 V at
-  27 C, -1.24 mV/K). DC sweeps up and down give T0_k, sweeps at +/-20 mV on the rail give
-  G_k, a sweep 20 K away gives K_k, and .noise at each T0_k gives the input-referred
-  transition noise.
-- Rail deck: the regulator with the extracted bank, IN resting at each T0_k, then once
-  more at T4 20 K away. VREG at each rest gives VREG_k and the rail's own temperature
-  slope.
+- Static deck: the bank alone on a bench rail at the design value. DC sweeps up and down
+  give T0_k, sweeps at +/-20 mV on the rail give G_k, sweeps at the other two of -40, 27
+  and 125 C, each on the design rail there, give S_k, and .noise at each T0_k gives the
+  input-referred transition noise.
+- Rail deck: the regulator with the extracted bank, IN resting at each T0_k, then at T4
+  at the two other temperatures. VREG at each rest gives VREG_k and the rail's own
+  temperature shift.
 - Comparator deck: the bank with its seven shifters and their loads on the same bench
   rail. Ramps at 0.1 and 0.05 mV/ns give L_k at each slope, and steps of 5, 10, 20 and
   50 mV overdrive give the delay, fitted as t0 + A / overdrive.
@@ -34,7 +36,8 @@ Results
 -------
 
 ``signoff sim signoff/tiq_window.toml model -j 5`` on commit e86334a, extracted bank and
-shifters, regulator and mux from the schematic:
+shifters, regulator and mux from the schematic. The version with the three-temperature
+term, run the same way after commit eeafdad, gave the same five figures:
 
 ======  ===============  ==========================================
 Corner  error_max_mv     Worst threshold
@@ -50,7 +53,24 @@ At every corner the worst is T7 on the way down, with the model above the ramp. 
 rail is read at rest, and during the falling ramp VREG sits 1.5 mV lower at T7 than
 at rest (1800.99 against 1802.49 mV at tt), which moves T7 by about 1 mV.
 
-The limit is 3 mV at every corner. One run of the bench takes about 70 s of CPU.
+The limit is 3 mV at every corner. One run of the bench takes about 75 s of CPU.
+
+Temperature
+-----------
+
+The model bench judges the thresholds at the corner's own temperature. The model's
+thresholds at all three temperatures were also compared with those of the drift bench
+(whole circuit, quasi-static ramp at -40, 27 and 125 C) by ``model/against_drift.py``,
+from the model of ``signoff sim signoff/tiq_window.toml model -j 5`` on the working tree
+after commit eeafdad and the drift bench of the CI run of eeafdad. The largest difference
+at any threshold and temperature was 0.09 mV (tt), 0.12 (ss), 0.13 (ff), 0.25 (sf) and
+0.48 mV (fs, at 125 C).
+
+A first version took the temperature term as a straight line from a single sweep 20 K
+from the corner, on the corner's fixed bench rail. Extrapolated across the range it
+missed the drift bench by up to 16.8 mV (ff at -40 C), and at fs the 125 C sweep on the
+cold rail pushed T7 past the end of the sweep. The parabola through the three
+temperatures, each on the design rail there, replaced it.
 
 Run time under the sign-off simulator settings
 ----------------------------------------------

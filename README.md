@@ -117,6 +117,7 @@ Other targets, all outside CI:
 | `make flow` | tiq_readout through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
 | `make production` | the production procedure on the whole circuit with the readout in the same simulation, at tt |
 | `make model CORNER=tt` | the model bench at one corner |
+| `make model-drift CORNER=tt` | the model's thresholds at -40, 27 and 125 C against the drift bench |
 | `make yield` | the gap yield of 200,000 parts drawn by the model from the 200-sample run |
 | `make waveform CORNER=tt` | the model's codes for a 1 ms buck-loop SENSE waveform |
 | `make montecarlo` | 200 mismatch samples of the thresholds bench at `MONTECARLO_CORNER` (default sf) and `MONTECARLO_TEMP` (default -40 C), then the statistics of benches/montecarlo.py |
