@@ -11,6 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # the production package, ahead of this script's own name
+sys.path.insert(1, str(ROOT / "benches"))
+from codes import read_table as read_wrdata  # noqa: E402
 from production import BITS, Capture, CaptureError, Plan, Timing, measure, schedule  # noqa: E402
 
 PLAN = Plan()
@@ -105,22 +107,17 @@ def compile_readout(folder):
 
 def read_table(path, names):
     """A wrdata table written with wr_singlescale and wr_vecnames, as columns by name."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    wanted = ["time"] + [f"v({name})" for name in names]
-    missing = [name for name in wanted if name not in header]
-    if missing or not rows:
-        raise SimulationError(f"{path}: no data for {', '.join(missing) or 'any time'}")
-    if any(len(row) != len(header) for row in rows):
-        raise SimulationError(f"{path}: a row does not match the header")
     try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise SimulationError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, header.index("time")]) < 0):
-        raise SimulationError(f"{path}: a value is not finite or time runs backwards")
-    return {name.removeprefix("v(").removesuffix(")"): data[:, header.index(name)] for name in wanted}
+        table = read_wrdata(path)
+    except (OSError, ValueError) as error:
+        raise SimulationError(str(error)) from None
+    wanted = ["time"] + [f"v({name})" for name in names]
+    missing = [name for name in wanted if name not in table]
+    if missing:
+        raise SimulationError(f"{path}: no data for {', '.join(missing)}")
+    if np.any(np.diff(table["time"]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    return {name.removeprefix("v(").removesuffix(")"): table[name] for name in wanted}
 
 
 def sample(table, name, times):
