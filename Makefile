@@ -44,7 +44,9 @@ test: pending pytest signoff
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "none"
+	@echo "Listed misses (tests/misses):"
+	@grep -v '^[[:space:]]*\(#\|$$\)' tests/misses || echo "none"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

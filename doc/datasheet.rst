@@ -311,7 +311,8 @@ above. The items below stay open.
 - The regulator, the mux and the enable shifter are not drawn, so every whole-circuit row
   is met on the schematic of those blocks, with the bank and the shifters extracted.
 - The absolute error (stretch) is 99.3 mV at sf, against 30 mV. It gates nothing, and
-  reaching it needs trim, which is later work.
+  reaching it needs trim or a rail that follows process (design note "Absolute
+  thresholds").
 - One planted slip, the PAD gate's PMOS gated by sel_pad, is caught by no check. It is
-  kept in tests/cases/faults/ and listed as a miss in signoff/pending (design note
+  kept in tests/cases/faults/ and listed as a miss in tests/misses (design note
   "Model bench").

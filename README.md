@@ -107,7 +107,7 @@ The PNGs are written by layout/plot.py from the GDS.
 
 ## Use
 
-`make` runs the whole circuit at the typical corner and prints the seven thresholds. `make test` is what CI runs: it prints the open items of `signoff/pending`, runs the project's pytest, draws the layouts (`make layout`) and then runs `signoff run` on each configuration in `signoff/`. The whole of `.ci/run` took 10.4 minutes on 8 cores in the CI run of commit b0440ca.
+`make` runs the whole circuit at the typical corner and prints the seven thresholds. `make test` is what CI runs: it prints the open items of `signoff/pending` and the listed misses of `tests/misses`, runs the project's pytest, draws the layouts (`make layout`) and then runs `signoff run` on each configuration in `signoff/`. The whole of `.ci/run` took 10.4 minutes on 8 cores in the CI run of commit b0440ca.
 
 Other targets, all outside CI:
 
