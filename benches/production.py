@@ -30,11 +30,6 @@ PICO = 1e-12
 # (958 were taken, 1038 were not), so a burst is sent in segments of 8 readings.
 SEGMENT = 8
 
-# The same lines as make a sign-off log worthless.
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters")
-FAILED_MEASURE = re.compile(r"(?i)^\s*(error: measure|\.?meas(ure)?\s+\w+\s+\S+.*failed!)|^\s*\w+\s*=\s*failed\s*$")
 FIGURE = re.compile(r"^\s*(t[fk][1-7])\s*=\s*(\S+)")
 
 
@@ -105,8 +100,12 @@ def compile_readout(folder):
 
 # WAVEFORMS
 
-def read_table(path, names):
-    """A wrdata table written with wr_singlescale and wr_vecnames, as columns by name."""
+def read_table(path, names, start, end):
+    """A wrdata table written with wr_singlescale and wr_vecnames, as columns by name.
+
+    The table must cover start to end. The transient is stepped at most MAX_STEP, so two
+    rows further apart mean that rows are missing.
+    """
     try:
         table = read_wrdata(path)
     except (OSError, ValueError) as error:
@@ -115,8 +114,18 @@ def read_table(path, names):
     missing = [name for name in wanted if name not in table]
     if missing:
         raise SimulationError(f"{path}: no data for {', '.join(missing)}")
-    if np.any(np.diff(table["time"]) < 0):
+    time = table["time"]
+    steps = np.diff(time)
+    if np.any(steps < 0):
         raise SimulationError(f"{path}: time runs backwards")
+    if time[0] > start or time[-1] < end:
+        raise SimulationError(f"{path}: the table runs from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
+                              f"and must cover {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    if len(steps) and steps.max() > MAX_STEP * (1 + 1e-6):
+        where = int(np.argmax(steps))
+        raise SimulationError(f"{path}: {len(time)} rows, with {steps[where] * 1e9:.1f} ns between the rows at "
+                              f"{time[where] * 1e6:.3f} and {time[where + 1] * 1e6:.3f} us, "
+                              f"more than the {MAX_STEP * 1e9:.0f} ns step limit")
     return {name.removeprefix("v(").removesuffix(")"): table[name] for name in wanted}
 
 
@@ -185,12 +194,9 @@ def captures_of(table, readings, vddl):
 
 # NGSPICE
 
-def log_errors(lines):
-    return [line.strip() for line in lines if ERROR.search(line)]
-
-
-def failed_measures(text):
-    return [line.strip() for line in text.splitlines() if FAILED_MEASURE.search(line)]
+def last_lines(printed, count=3):
+    lines = [line.strip() for line in printed if line.strip()]
+    return " | ".join(lines[-count:]) if lines else "nothing printed"
 
 
 def direct_thresholds(log_text):
@@ -223,7 +229,8 @@ class Ngspice:
         self.log = open(log_path, "w")
         self.marks = 0
         # Read on a thread, so that ngspice never blocks on a full pipe while commands go in.
-        threading.Thread(target=self._read, daemon=True).start()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
 
     def _read(self):
         for line in self.process.stdout:
@@ -241,21 +248,23 @@ class Ngspice:
         while True:
             line = self.lines.get()
             if line is None:
-                errors = log_errors(printed)
-                raise SimulationError(f"ngspice exited with code {self.process.wait()}" + (f": {errors[0]}" if errors else ""))
+                raise SimulationError(f"ngspice exited with code {self.process.wait()}, last printed: {last_lines(printed)}")
             if line.strip() == mark:
                 return printed
             printed.append(line)
 
     def close(self):
+        """Quit ngspice, and return its exit status once all that it printed is in the log."""
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
             except BrokenPipeError:
                 pass
-            self.process.wait()
+        status = self.process.wait()
+        self.reader.join()
         self.log.close()
+        return status
 
 
 # SIMULATED TESTER
@@ -280,13 +289,8 @@ class SimulatedTester:
         reading = timing.settle + (timing.sync_edges + BITS) * timing.period
         self.end = POWER_UP + PLAN.max_levels * (reading + GAP) + 4 * (RESET + GAP)
         self.spice = Ngspice(folder, folder / "tester.log")
-        self.check(self.spice.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "source tester.sp",
-                                   "save " + " ".join(f"v({name})" for name in SAVED)]), "loading the deck")
-
-    def check(self, printed, what):
-        errors = log_errors(printed)
-        if errors:
-            raise SimulationError(f"ngspice, {what}: {errors[0]}")
+        self.spice.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "source tester.sp",
+                        "save " + " ".join(f"v({name})" for name in SAVED)])
 
     def reset(self):
         self.reset_pending = True
@@ -297,8 +301,9 @@ class SimulatedTester:
         for first in range(0, len(levels), SEGMENT):
             readings += self.segment(levels[first:first + SEGMENT])
         table_path = f"burst{self.bursts}.txt"
-        self.check(self.spice.run([f"wrdata {table_path} " + " ".join(f"v({name})" for name in SAVED)]), "writing the burst")
-        table = read_table(self.folder / table_path, SAVED)
+        (self.folder / table_path).unlink(missing_ok=True)
+        self.spice.run([f"wrdata {table_path} " + " ".join(f"v({name})" for name in SAVED)])
+        table = read_table(self.folder / table_path, SAVED, readings[0].pad_step, readings[-1].bubble_sample)
         check_pattern(table, readings, self.vddl)
         self.settle += settle_times(table, readings, self.vddl)
         return captures_of(table, readings, self.vddl)
@@ -349,14 +354,16 @@ class SimulatedTester:
         else:
             commands += [f"stop when time > {stop:.12g}", f"tran 100n {self.end:.12g} 0 {MAX_STEP:.12g}"]
         self.started = True
+        # A transient that stops short is found from the burst's table. The stop message is
+        # checked here as well, so that the run ends at the first segment that went wrong.
         printed = self.spice.run(commands)
-        self.check(printed, f"burst {self.bursts}")
         if not any("condition met" in line for line in printed):
-            raise SimulationError(f"ngspice, burst {self.bursts}: the transient did not reach {stop * 1e6:.3f} us")
+            raise SimulationError(f"ngspice, burst {self.bursts}: the transient did not reach {stop * 1e6:.3f} us, "
+                                  f"last printed: {last_lines(printed)}")
         return readings
 
     def close(self):
-        self.spice.close()
+        return self.spice.close()
 
 
 def picoseconds(time):
@@ -380,18 +387,17 @@ def report(result, direct_rising, direct_falling, settle):
               f"error_max_mv = {max(errors) * 1000:.3f}",
               f"levels = {result.levels}",
               f"q_settle_max_ns = {max(settle) * 1e9:.1f}",
+              f"bubbles = {len(result.bubbles)}",
               f"bin: {result.bin}"]
     return "\n".join(lines)
 
 
 def run_direct(process, folder):
     """Rising and falling thresholds of the direct run, once it has ended."""
-    if process.wait() != 0:
-        raise SimulationError(f"direct run: ngspice exited with code {process.returncode}")
+    status = process.wait()
     text = (folder / "direct.log").read_text()
-    problems = log_errors(text.splitlines()) + failed_measures(text)
-    if problems:
-        raise SimulationError(f"direct run: {problems[0]}")
+    if status != 0:
+        raise SimulationError(f"direct run: ngspice exited with code {status}, last printed: {last_lines(text.splitlines())}")
     return direct_thresholds(text)
 
 
@@ -412,6 +418,9 @@ def main():
             direct = subprocess.Popen(["ngspice", "-b", "direct.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         tester = SimulatedTester(folder, PLAN.bottom, vddl)
         result = measure(tester, PLAN)
+        status = tester.close()
+        if status != 0:
+            raise SimulationError(f"tester run: ngspice exited with code {status}")
         direct_rising, direct_falling = run_direct(direct, folder)
     except (CaptureError, SimulationError, OSError) as error:
         sys.exit(f"production: {error}")

@@ -1,2 +1,2 @@
-from .procedure import Limits, Plan, Result, brackets, measure, thresholds
-from .tester import BITS, Capture, CaptureError, Reading, Tester, Timing, code_count, schedule
+from .procedure import BINS, Limits, Plan, Result, brackets, measure, thresholds
+from .tester import BITS, Capture, CaptureError, Reading, Tester, Timing, read_code, schedule, thermometer_count

@@ -5,7 +5,7 @@ BITS = 7  # Q7..Q1, shifted out MSB first
 
 
 class CaptureError(ValueError):
-    """A capture that cannot give a threshold."""
+    """Captures from which the procedure can give no result, so the part gets no bin."""
 
 
 @dataclass(frozen=True)
@@ -70,8 +70,8 @@ def schedule(levels, start, timing=Timing()):
 
 # DECODING
 
-def code_count(capture):
-    """Number of comparators above threshold, from one capture."""
+def read_code(capture):
+    """Q1..Q7 of one capture, once its bits and bubble flag are each 0 or 1."""
     if capture is None:
         raise CaptureError("a pad level has no capture")
     bits = tuple(capture.bits)
@@ -82,9 +82,10 @@ def code_count(capture):
         raise CaptureError(f"{where}: sdo bits {bits} are not all 0 or 1")
     if capture.bubble not in (0, 1):
         raise CaptureError(f"{where}: bubble flag {capture.bubble} is not 0 or 1")
-    if capture.bubble:
-        raise CaptureError(f"{where}: bubble flag set")
-    count = sum(bits)
-    if bits != (0,) * (BITS - count) + (1,) * count:
-        raise CaptureError(f"{where}: code {''.join(map(str, bits))} (Q7 first) is not a thermometer code")
-    return count
+    return tuple(int(bit) for bit in bits[::-1])
+
+
+def thermometer_count(code):
+    """Number of high comparators, or None when the code (Q1 first) is a bubble."""
+    count = sum(code)
+    return count if tuple(code) == (1,) * count + (0,) * (BITS - count) else None

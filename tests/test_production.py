@@ -9,11 +9,14 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, ROOT)
-from production import Capture, CaptureError, Limits, Plan, Result, Timing, code_count, measure, schedule  # noqa: E402
+import production  # noqa: E402
+from production import BINS, Capture, CaptureError, Limits, Plan, Result, Timing, measure, read_code, schedule, thermometer_count  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "production")
 PARTS = json.load(open(os.path.join(CASES, "parts.json")))
 BAD = json.load(open(os.path.join(CASES, "bad_captures.json")))
+FAULTS = [case for case in BAD if "error" in case]
+BUBBLES = [case for case in BAD if "bin" in case]
 TYPICAL = next(part for part in PARTS if part["name"] == "typical")
 
 spec = importlib.util.spec_from_file_location("production_bench", os.path.join(ROOT, "benches", "production.py"))
@@ -26,18 +29,24 @@ VDDL = 1.8
 # SYNTHETIC PART
 
 class SyntheticPart:
-    """Seven comparators with their own rising and falling thresholds, read without noise."""
+    """Seven comparators with their own rising and falling thresholds, read without noise.
+
+    The bubble flag holds from the first code that is not 0..01..1 (Q7 first) until the
+    next reset, as the readout's does.
+    """
 
     def __init__(self, rising_mv, falling_mv, fault=None):
         self.rising = np.array(rising_mv) / 1000
         self.falling = np.array(falling_mv) / 1000
         self.high = np.zeros(7, dtype=bool)
+        self.flag = False
         self.fault = fault or {}
         self.bursts = 0
         self.resets = 0
 
     def reset(self):
         self.resets += 1
+        self.flag = False
 
     def burst(self, levels):
         self.bursts += 1
@@ -46,17 +55,23 @@ class SyntheticPart:
         if "shift_rising_mv" in fault:
             k, shift = fault["shift_rising_mv"]
             rising[k - 1] += shift / 1000
-        captures = []
+        codes = []
         for level in levels:
             self.high = np.where(self.high, level >= self.falling, level > rising)
-            captures.append(Capture(level, tuple(int(bit) for bit in self.high[::-1]), False))
+            codes.append(tuple(int(bit) for bit in self.high[::-1]))
         index = fault.get("reading")
         if "bits" in fault:
-            captures[index] = Capture(captures[index].level, tuple(fault["bits"]), False)
+            codes[index] = tuple(fault["bits"])
+        captures = []
+        for level, code in zip(levels, codes):
+            if all(bit in (0, 1) for bit in code) and list(code) != sorted(code):
+                self.flag = True
+            captures.append(Capture(level, code, self.flag))
         if "bubble" in fault:
-            captures[index] = Capture(captures[index].level, captures[index].bits, fault["bubble"])
+            flagged = fault.get("bubble_reading", index)
+            captures[flagged] = Capture(captures[flagged].level, captures[flagged].bits, fault["bubble"])
         if "level_offset_mv" in fault:
-            captures[index] = Capture(captures[index].level + fault["level_offset_mv"] / 1000, captures[index].bits, False)
+            captures[index] = Capture(captures[index].level + fault["level_offset_mv"] / 1000, captures[index].bits, captures[index].bubble)
         if fault.get("empty"):
             captures[index] = None
         if fault.get("drop"):
@@ -74,14 +89,26 @@ def millivolts(values):
 def test_thresholds_gaps_and_bin(part):
     tester = SyntheticPart(part["rising_mv"], part["falling_mv"])
     result = measure(tester)
-    assert tester.resets == 1 and tester.bursts == 2
+    assert tester.resets == 2 and tester.bursts == 2
     assert millivolts(result.rising) == pytest.approx(part["expected_rising_mv"], abs=1e-3)
     assert millivolts(result.falling) == pytest.approx(part["expected_falling_mv"], abs=1e-3)
     assert millivolts(result.hysteresis) == pytest.approx(part["expected_hysteresis_mv"], abs=1e-3)
     assert min(millivolts(result.rising_gaps)) == pytest.approx(part["expected_rising_gap_min_mv"], abs=1e-3)
     assert min(millivolts(result.falling_gaps)) == pytest.approx(part["expected_falling_gap_min_mv"], abs=1e-3)
+    assert millivolts(result.bubbles) == pytest.approx(part.get("expected_bubbles_mv", []), abs=1e-3)
     assert result.levels == part["levels"]
     assert result.bin == part["bin"]
+
+
+def test_crossed_pair_reads_the_bubble_code():
+    crossed = next(part for part in PARTS if part["name"] == "crossed_pair")
+    tester = SyntheticPart(crossed["rising_mv"], crossed["falling_mv"])
+    captures = tester.burst([0.835, 0.836, 0.842])
+    assert [capture.bits for capture in captures] == [(0, 0, 0, 0, 0, 1, 1), (0, 0, 0, 1, 0, 1, 1), (0, 0, 0, 1, 1, 1, 1)]
+    assert [capture.bubble for capture in captures] == [False, True, True]
+    result = measure(SyntheticPart(crossed["rising_mv"], crossed["falling_mv"]))
+    assert millivolts(result.rising_gaps)[2] == pytest.approx(-6.0, abs=1e-3)
+    assert millivolts(result.falling_gaps)[2] == pytest.approx(-4.0, abs=1e-3)
 
 
 def test_smallest_gap_first_and_last():
@@ -104,8 +131,12 @@ def test_error_is_half_a_fine_step_at_most():
 RISING = (0.7205, 0.7805, 0.8405, 0.9005, 0.9605, 1.0205, 1.0805)
 
 
-def result_with(rising=RISING, falling=RISING):
-    return Result(tuple(rising), tuple(falling), 100, Limits())
+def result_with(rising=RISING, falling=RISING, bubbles=()):
+    return Result(tuple(rising), tuple(falling), 100, Limits(), tuple(bubbles))
+
+
+def test_bins_in_order_of_checking():
+    assert BINS == ("crossed", "bubble", "gap_rising", "gap_falling", "hysteresis", "pass")
 
 
 def test_bin_pass_at_the_limits():
@@ -140,20 +171,105 @@ def test_falling_gap_ahead_of_hysteresis(index):
     assert result_with(falling=falling).bin == "gap_falling"
 
 
-# BAD CAPTURES
+@pytest.mark.parametrize("ramp", ["rising", "falling"])
+@pytest.mark.parametrize("index", [0, 5])
+def test_crossed_on_either_ramp_at_either_end(ramp, index):
+    thresholds = {"rising": list(RISING), "falling": list(RISING)}
+    thresholds[ramp][index + 1] = thresholds[ramp][index] - 0.001
+    result = result_with(**thresholds)
+    assert result.bin == "crossed"
+    assert getattr(result, f"{ramp}_gaps")[index] == pytest.approx(-0.001)
 
-@pytest.mark.parametrize("case", BAD, ids=[case["name"] for case in BAD])
-def test_bad_capture_raises(case):
+
+def test_equal_thresholds_are_a_gap_not_a_crossing():
+    rising = list(RISING)
+    rising[3] = rising[2]
+    assert result_with(rising, rising).bin == "gap_rising"
+
+
+def test_crossed_ahead_of_bubble():
+    falling = list(RISING)
+    falling[3] = falling[2] - 0.002
+    assert result_with(falling=falling, bubbles=[falling[2]]).bin == "crossed"
+
+
+@pytest.mark.parametrize("ramp", ["rising", "falling"])
+def test_bubble_ahead_of_gaps_and_hysteresis(ramp):
+    thresholds = {"rising": list(RISING), "falling": list(RISING)}
+    thresholds[ramp][4] = thresholds[ramp][3] + 0.010
+    thresholds["falling"][6] -= 0.006
+    assert result_with(**thresholds).bin == f"gap_{ramp}"
+    assert result_with(**thresholds, bubbles=[0.950]).bin == "bubble"
+
+
+# CAPTURES WITH A FAULT
+
+@pytest.mark.parametrize("case", FAULTS, ids=[case["name"] for case in FAULTS])
+def test_tester_fault_raises(case):
     part = SyntheticPart(case.get("rising_mv", TYPICAL["rising_mv"]), case.get("falling_mv", TYPICAL["falling_mv"]), case)
     plan = Plan(max_levels=case.get("max_levels", Plan().max_levels))
     with pytest.raises(CaptureError, match=re.escape(case["error"])):
         measure(part, plan)
 
 
+@pytest.mark.parametrize("case", BUBBLES, ids=[case["name"] for case in BUBBLES])
+def test_bubble_bins_with_every_threshold(case):
+    part = SyntheticPart(TYPICAL["rising_mv"], TYPICAL["falling_mv"], case)
+    result = measure(part)
+    assert millivolts(result.rising) == pytest.approx(case["expected_rising_mv"], abs=1e-3)
+    assert millivolts(result.falling) == pytest.approx(case["expected_falling_mv"], abs=1e-3)
+    assert millivolts(result.bubbles) == pytest.approx(case["expected_bubbles_mv"], abs=1e-3)
+    assert result.levels == case["levels"]
+    assert result.bin == case["bin"]
+
+
+# BRACKETS OF ONE RAMP
+
+LEVELS = [round(0.600 + 0.020 * index, 6) for index in range(12)]
+
+
+def ramp_codes(steps, rising=True):
+    """Codes (Q1 first) in which Q_k reads its after value from reading steps[k - 1] on."""
+    after = 1 if rising else 0
+    return [tuple(after if index >= step else 1 - after for step in steps) for index in range(len(LEVELS))]
+
+
+def test_tie_between_two_steps_spans_both():
+    codes = ramp_codes([2, 3, 6, 7, 8, 9, 10])
+    codes[3] = (0,) + codes[3][1:]
+    brackets = production.brackets(LEVELS, codes, True)
+    assert brackets[0] == pytest.approx((0.620, 0.680))
+    assert brackets[1] == pytest.approx((0.640, 0.660))
+    with pytest.raises(CaptureError, match="T1 crosses between 620.000 and 680.000 mV, more than a 20.000 mV step apart"):
+        production.brackets(LEVELS, codes, True, 0.020)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_bracket_follows_its_own_bit(rising):
+    levels = LEVELS if rising else LEVELS[::-1]
+    codes = ramp_codes([1, 2, 4, 5, 7, 9, 11], rising)
+    brackets = production.brackets(levels, codes, rising, 0.020)
+    assert brackets[0] == pytest.approx((levels[0], levels[1]))
+    assert brackets[6] == pytest.approx((levels[10], levels[11]))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("k", [1, 7])
+@pytest.mark.parametrize("step", [0, 12])
+def test_crossing_at_either_end_of_the_ramp_fails(rising, k, step):
+    steps = [1, 2, 4, 5, 7, 9, 11]
+    steps[k - 1] = step
+    levels = LEVELS if rising else LEVELS[::-1]
+    with pytest.raises(CaptureError, match=f"T{k} has no crossing inside the ramp"):
+        production.brackets(levels, ramp_codes(steps, rising), rising)
+
+
 def test_bits_are_read_q7_first():
-    assert code_count(Capture(0.8, (0, 0, 0, 0, 0, 1, 1), False)) == 2
-    with pytest.raises(CaptureError, match="not a thermometer code"):
-        code_count(Capture(0.8, (1, 1, 0, 0, 0, 0, 0), False))
+    code = read_code(Capture(0.8, (0, 0, 0, 0, 0, 1, 1), False))
+    assert code == (1, 1, 0, 0, 0, 0, 0)
+    assert thermometer_count(code) == 2
+    assert thermometer_count(read_code(Capture(0.8, (1, 1, 0, 0, 0, 0, 0), False))) is None
+    assert thermometer_count(read_code(Capture(0.8, (0, 0, 0, 1, 0, 1, 1), True))) is None
 
 
 def test_plan_needs_whole_steps():
@@ -237,7 +353,7 @@ def test_sdo_between_levels_is_no_bit():
     capture = bench.captures_of(table, readings, VDDL)[0]
     assert capture.bits[3] is None
     with pytest.raises(CaptureError):
-        code_count(capture)
+        read_code(capture)
 
 
 def test_settle_time_of_each_reading():
@@ -282,11 +398,17 @@ def write_wrdata(path, header, rows):
             handle.write(" ".join(row) + "\n")
 
 
+def burst_rows(stop=2e-6, step=50e-9):
+    """Rows of time and v(sdo), 0 V then 1.8 V from halfway."""
+    return [[f"{time:.6e}", "1.8" if time >= stop / 2 else "0.0"] for time in np.arange(0, stop + step / 2, step)]
+
+
 def test_read_table_columns(tmp_path):
     path = tmp_path / "burst.txt"
-    write_wrdata(path, ["time", "v(sdo)"], [["0", "0.0"], ["1e-9", "1.8"]])
-    table = bench.read_table(path, ["sdo"])
-    assert table["sdo"] == pytest.approx([0.0, 1.8])
+    write_wrdata(path, ["time", "v(sdo)"], burst_rows())
+    table = bench.read_table(path, ["sdo"], 0.0, 2e-6)
+    assert len(table["time"]) == 41
+    assert table["sdo"][0] == 0.0 and table["sdo"][20] == 1.8 and table["sdo"][-1] == 1.8
 
 
 @pytest.mark.parametrize("header, rows", [
@@ -301,7 +423,36 @@ def test_read_table_rejects(tmp_path, header, rows):
     path = tmp_path / "burst.txt"
     write_wrdata(path, header, rows)
     with pytest.raises(bench.SimulationError):
-        bench.read_table(path, ["sdo"])
+        bench.read_table(path, ["sdo"], 0.0, 0.0)
+
+
+def test_truncated_table_fails(tmp_path):
+    path = tmp_path / "burst.txt"
+    write_wrdata(path, ["time", "v(sdo)"], burst_rows())
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(bench.SimulationError):
+        bench.read_table(path, ["sdo"], 0.0, 2e-6)
+    path.write_text(text[:text.rindex("\n", 0, len(text) // 2) + 1])
+    with pytest.raises(bench.SimulationError, match="must cover 0.000 to 2.000 us"):
+        bench.read_table(path, ["sdo"], 0.0, 2e-6)
+
+
+def test_table_that_starts_late_fails(tmp_path):
+    path = tmp_path / "burst.txt"
+    write_wrdata(path, ["time", "v(sdo)"], burst_rows()[2:])
+    with pytest.raises(bench.SimulationError, match="runs from 0.100 to 2.000 us"):
+        bench.read_table(path, ["sdo"], 0.0, 2e-6)
+
+
+def test_thinned_table_fails(tmp_path):
+    path = tmp_path / "burst.txt"
+    rows = burst_rows(step=100e-9)
+    write_wrdata(path, ["time", "v(sdo)"], rows)
+    assert len(bench.read_table(path, ["sdo"], 0.0, 2e-6)["time"]) == 21
+    write_wrdata(path, ["time", "v(sdo)"], rows[:10] + rows[11:])
+    with pytest.raises(bench.SimulationError, match="20 rows, with 200.0 ns between the rows at 0.900 and 1.100 us"):
+        bench.read_table(path, ["sdo"], 0.0, 2e-6)
 
 
 DIRECT_LOG = "\n".join([f"tk{k} = {0.66 + 0.06 * k:.6e}" for k in range(1, 8)] + [f"tf{k} = {0.6597 + 0.06 * k:.6e}" for k in range(1, 8)])
@@ -324,9 +475,26 @@ def test_direct_thresholds_reject(text):
         bench.direct_thresholds(text)
 
 
-def test_log_problems_are_found():
-    log = ["Doing analysis at TEMP = 27.000000", "Error: measure  tx  find(AT) : out of interval",
-           " meas tran tx find v(a) when v(b)=5 rise=1 failed!", "Timestep too small; time = 1e-6"]
-    assert len(bench.log_errors(log)) == 2
-    assert len(bench.failed_measures("\n".join(log))) == 2
-    assert bench.log_errors(["tk1 = 7.2e-01", "Note: Starting dynamic gmin stepping"]) == []
+class Finished:
+    """A direct run that has already ended with the given exit status."""
+
+    def __init__(self, status):
+        self.returncode = status
+
+    def wait(self):
+        return self.returncode
+
+
+def test_direct_run_exit_status(tmp_path):
+    (tmp_path / "direct.log").write_text(DIRECT_LOG + "\n")
+    rising, falling = bench.run_direct(Finished(0), tmp_path)
+    assert rising[2] == pytest.approx(0.84) and falling[2] == pytest.approx(0.8397)
+    with pytest.raises(bench.SimulationError, match="exited with code 1"):
+        bench.run_direct(Finished(1), tmp_path)
+
+
+def test_direct_run_with_a_failed_measure_fails(tmp_path):
+    log = [line for line in DIRECT_LOG.splitlines() if not line.startswith("tf4")]
+    (tmp_path / "direct.log").write_text("\n".join(log + [" meas tran tf4 find v(sense_drive) when q_edge4=0 fall=1 from=212u failed!"]))
+    with pytest.raises(bench.SimulationError, match="no tf4"):
+        bench.run_direct(Finished(0), tmp_path)

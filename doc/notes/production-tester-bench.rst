@@ -102,5 +102,6 @@ Failures of the first bench
 
 The first stop of each run prints "doAnalyses: Too many iterations without convergence".
 It is left over from the gmin stepping of the operating point and is not a failure. The
-bench takes a segment as run only when ngspice reports the stop condition and prints no
-error line.
+bench takes a segment as run only when ngspice reports the stop condition. A burst fails
+on ngspice's exit status, or on a table that lacks a column, does not reach the last
+reading, or has rows more than 100 ns apart.
