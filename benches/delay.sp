@@ -1,4 +1,4 @@
-* Delay from a 20 mV overdrive step, every comparator, both directions
+* Delay from a 20 mV overdrive step, every comparator, both directions, near and full-range steps
 .include ../ip/tiq_window.spice
 .include fixture.spice
 
@@ -14,24 +14,38 @@ save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddl) v(sense_drive) v(xdut.xco
 .include find_thresholds.ctl
 
 * STEPS
-* Each step is 100 mV and ends 20 mV past T_k. The source edge is 1 ns and times
-* count from its midpoint. Vectors do not outlive their analysis, so the running
-* worst values are kept in variables.
+* Each step ends 20 mV past T_k. The near steps are 100 mV, and the far ones start at 0 V
+* or 1.6 V, the ends of a full-range SENSE swing, as a buck load transient gives. The
+* source edge is 1 ns and times count from its midpoint. Vectors do not outlive their
+* analysis, so the running worst values are kept in variables.
 set ns = _ns
 set mv = _mv
 set delay_max = 0
 set in_max = 0
 set vreg_max = 0
 foreach k 1 2 3 4 5 6 7
-  foreach direction 1 -1
-    if $direction > 0
-      set side = up
-    else
-      set side = down
-    end
+  foreach kind 1 2 3 4
     let threshold = $thresholds[$k]
-    let start = threshold - 0.08 * $direction
-    let stop = threshold + 0.02 * $direction
+    if $kind = 1
+      set side = up
+      let start = threshold - 0.08
+      let stop = threshold + 0.02
+    end
+    if $kind = 2
+      set side = down
+      let start = threshold + 0.08
+      let stop = threshold - 0.02
+    end
+    if $kind = 3
+      set side = rise
+      let start = 0
+      let stop = threshold + 0.02
+    end
+    if $kind = 4
+      set side = fall
+      let start = 1.6
+      let stop = threshold - 0.02
+    end
     alter @vsense[pwl] = [ 0 $&start 100n $&start 101n $&stop ]
     tran 0.05n 200n 0 0.1n
 

@@ -33,5 +33,7 @@ foreach k 1 2 3 4 5 6 7
 end
 let hysteresis_max_mv = vecmax(abs(hysteresis_mv))
 echo "hysteresis_max_mv = $&hysteresis_max_mv"
+
+.include transitions.ctl
 .endc
 .end
