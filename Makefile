@@ -7,14 +7,21 @@ JOBS ?= 4
 
 all: thresholds
 
-# Whole circuit at the typical corner, no mismatch
-thresholds:
-	$(SIGNOFF) sim signoff/tiq_window.toml thresholds --corner tt --samples 0 | grep '^thresholds tt temp=27:'
+# Whole circuit at the typical corner, no mismatch, every block extracted
+# The target fails unless all seven thresholds are printed, whatever the exit status of
+# signoff sim, which reports a bench that gave no value in its output.
+thresholds: layout
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/tiq_window.toml thresholds --corner tt --samples 0 --at temp=27 --out build/thresholds > build/thresholds.log 2>&1 \
+	  || { cat build/thresholds.log; exit 1; }
+	@grep '^thresholds tt temp=27:' build/thresholds.log | tr ',' '\n' | sed -n 's/^ *\(t[1-7]_mv=.*\)/\1/p' > build/thresholds.txt
+	@test "$$(wc -l < build/thresholds.txt)" -eq 7 || { cat build/thresholds.log; echo "make: T1 to T7 were not all printed" >&2; exit 1; }
+	@cat build/thresholds.txt
 
 # LAYOUT
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/tiq_bank.gds build/layout/tiq_shifter.gds
+layout: build/layout/tiq_bank.gds build/layout/tiq_shifter.gds build/layout/tiq_regulator.gds build/layout/tiq_test_mux.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout && rm -f $@
@@ -45,8 +52,6 @@ test: pending pytest signoff
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "none"
-	@echo "Listed misses (tests/misses):"
-	@grep -v '^[[:space:]]*\(#\|$$\)' tests/misses || echo "none"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
