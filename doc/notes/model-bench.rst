@@ -95,4 +95,6 @@ tt, ss and fs with the patch applied gave 7.9 mV at fs.
 The slip tried first, the PAD gate's PMOS on sel_pad instead of sel_sense, moved nothing
 (0.755, 0.536 and 0.642 mV at tt, ss and fs, the figures without it). With TEST low that
 PMOS has its gate at 0 V and its source at IN, below its threshold across the window.
-The patch is kept in tests/cases/faults/ and listed as a miss in tests/misses.
+The patch is kept in tests/cases/faults/. It was listed as a miss until the mux was
+drawn, and it is now the fault of the mux's own row pad_isolation, which sees the PAD
+path conduct once SENSE rises above the window (design note "Test mux layout").
