@@ -21,9 +21,13 @@ LAYERS = [
     ((68, 20), 0x5588ee, 0x2255bb, 3),    # met1
     ((69, 20), 0xee9933, 0xbb6600, 5),    # met2
     ((70, 20), 0x33bbbb, 0x118888, 9),    # met3
+    ((89, 44), 0xdd66aa, 0x993366, 10),   # capm, MIM top plate
+    ((71, 20), 0x8888ee, 0x4444aa, 11),   # met4
     ((66, 44), 0x222222, 0x000000, 0),    # licon
     ((67, 44), 0x444444, 0x000000, 0),    # mcon
     ((68, 44), 0x222288, 0x000066, 0),    # via1
+    ((69, 44), 0x226622, 0x004400, 0),    # via2
+    ((70, 44), 0x662222, 0x440000, 0),    # via3
 ]
 
 
@@ -49,7 +53,7 @@ def render(cell, width, out):
         props.dither_pattern = dither
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
-    for layer, datatype in ((68, 5), (69, 5)):   # port labels
+    for layer, datatype in ((68, 5), (69, 5), (70, 5), (71, 5)):   # port labels
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.frame_color = 0x000000
