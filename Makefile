@@ -14,7 +14,7 @@ thresholds: layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/tiq_window.toml thresholds --corner tt --samples 0 --at temp=27 --out build/thresholds > build/thresholds.log 2>&1 \
 	  || { cat build/thresholds.log; exit 1; }
-	@grep '^thresholds tt temp=27:' build/thresholds.log | tr ',' '\n' | sed -n 's/^ *\(t[1-7]_mv=.*\)/\1/p' > build/thresholds.txt
+	@grep '^thresholds tt temp=27\(\.0\)\?:' build/thresholds.log | tr ',' '\n' | sed -n 's/^ *\(t[1-7]_mv=.*\)/\1/p' > build/thresholds.txt
 	@test "$$(wc -l < build/thresholds.txt)" -eq 7 || { cat build/thresholds.log; echo "make: T1 to T7 were not all printed" >&2; exit 1; }
 	@cat build/thresholds.txt
 
