@@ -5,10 +5,12 @@ import re
 import sys
 import tomllib
 
-CONFIGURATIONS = ["tiq_window", "tiq_bank", "tiq_shifter"]
+CONFIGURATIONS = ["tiq_window", "tiq_regulator", "tiq_test_mux", "tiq_bank", "tiq_shifter"]
+# Kind models reports a whole-circuit run on the drawn blocks' extracted netlists and the
+# kit's extracted logic cells as configured; kind analog reports its own block as layout.
 SOURCES = {
-    "schematic": "whole circuit: bank and shifters extracted, regulator and mux schematic",
-    "layout": "extracted layout",
+    "configured": "whole circuit, every block extracted",
+    "layout": "extracted layout of the block alone",
 }
 LOGIC_SOURCES = {
     "readout": "RTL in Icarus",

@@ -168,8 +168,8 @@ Power-up               either supply may come first. With VIN up and VDDL absent
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit b0440ca (``.ci/run`` on a clean clone,
-2026-12-25), which runs ``signoff run`` on the three configurations in signoff/, and so
+The figures below come from the CI run of commit 8763fd2 (``.ci/run`` on a clean clone,
+2026-12-25), which runs ``signoff run`` on the five configurations in signoff/, and so
 do the other figures of this datasheet unless a design note is named. The table gives
 every row of the specification and every project row, with its limit, the typical figure
 (tt: VIN 3.6 V, 27 C, VDDL 1.80 V), the worst figure over the five corners of the
@@ -179,9 +179,11 @@ sign-off configuration and the corner where it occurs. The corners are tt, ss (V
 -40 C, 1.62 V). Rows with a temperature or VDDL in "Worst at" are also run at those
 points at every corner, and rows with "sample" run 20 fixed-seed mismatch samples.
 
-In the whole circuit the bank and the seven shifters are the netlists extracted from
-their layouts, and the regulator, the mux and the enable shifter are still schematic,
-with estimated wire loads on the nets between blocks. The readout rows come from its
+In the whole circuit the regulator, the mux, the bank and the seven shifters are the
+netlists extracted from their layouts (capacitance only), and so are the kit's logic
+cells that the benches use as drivers and loads. Estimated wire loads remain only on the
+nets between blocks. The rows of the regulator, the mux, the bank and the shifter alone
+come from each block's own configuration, on its extracted layout. The readout rows come from its
 Icarus benches and from the routed netlist of the stock flow, timed at the kit's
 ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate.
 
@@ -196,9 +198,9 @@ Main curves
 -----------
 
 The curves are drawn by doc/plots.py (``make plots``) from the run folders of the same
-sign-off run, and the gap histogram from the 200-sample run of ``make montecarlo`` on the
-circuit of commit e86334a, which that run also simulates. Each title names the corner and
-the extracted cells.
+sign-off run, and the gap histogram from a 200-sample run of ``make montecarlo`` on the
+same circuit, every block extracted. Each title names the corner and says "extracted"
+where every project cell was simulated from its layout.
 
 .. image:: figures/thresholds.png
 
@@ -208,7 +210,8 @@ spread of each threshold to about 48 mV over -40 to 125 C.
 .. image:: figures/gap_histogram.png
 
 Smallest adjacent gap of each of 200 mismatch samples at sf, -40 C, the worst point of
-the gap row. The smallest is 34.4 mV, as in the design note "200-sample mismatch run". Drawn from the sigmas of that run,
+the gap row. The smallest is 33.3 mV (design note "200-sample mismatch run"). Drawn from
+the sigmas of the first 200-sample run, with the regulator and mux from their schematics,
 200,000 parts by the model show no gap below 25 mV (design note "Records made with the
 model").
 
@@ -261,15 +264,23 @@ clock stopped. The procedure reads the part in two bursts:
 - a fine ramp in 1 mV steps across every coarse step that held a crossing, up and then
   down.
 
-Each threshold is the midpoint of the last level before its crossing and the first level
-after it. The procedure uses at most 400 pad levels (368 for seven separate crossings).
-A capture with the wrong bit count, a bubble flag or a non-thermometer code, a code that
-goes backwards on a monotonic ramp, or a missing level stops it with an error, and no
-threshold is returned.
+Each threshold T_k is found from Q_k alone. On each ramp it is placed at the step of Q_k
+that leaves the fewest of its readings wrong, and is the midpoint of the last level before
+that step and the first level after it. rst_n is pulsed low ahead of each burst. The
+procedure uses at most 400 pad levels (368 for seven separate crossings). It returns every
+threshold and gap, with a negative gap where two thresholds cross, and the pad levels at
+which a code that is not a thermometer code was read. The readout's bubble flag is set by
+such a code and must agree with the codes read since the reset. The procedure stops with
+an error, and gives no bin, on a missing or empty capture, a capture at another level, a
+wrong bit count, a bit or bubble flag that is not 0 or 1, a bubble flag that disagrees with
+the codes, a thermometer code that goes back against the ramp, a threshold outside the
+window, a fine ramp that misses a crossing, or a plan over 400 levels.
 
 ========================  ===========================================================
 Bin                       Condition, checked in this order
 ========================  ===========================================================
+crossed                   an adjacent gap, rising or falling, is below 0
+bubble                    a code that is not a thermometer code was read at some level
 gap_rising                an adjacent gap of the rising thresholds is below 25 mV
 gap_falling               an adjacent gap of the falling thresholds is below 25 mV
 hysteresis                a rising and a falling threshold differ by more than 4 mV
@@ -283,19 +294,26 @@ thresholds with those of a direct SENSE ramp.
 Layout
 ------
 
-The bank and the shifter are drawn by Magic Tcl scripts from the kit's device generators
-(design notes "Bank layout" and "Shifter layout"), with DRC and LVS clean in their own
-sign-off configurations. The regulator and the mux are not drawn. The readout is placed
+Every analog block is drawn by a Magic Tcl script from the kit's device generators
+(design notes "Regulator layout", "Test mux layout", "Bank layout" and "Shifter
+layout"), with DRC and LVS clean in its own sign-off configuration. The readout is placed
 and routed by the stock flow.
 
-============  ===============  ============  ==================================================
-Cell          Size             Area          Note
-============  ===============  ============  ==================================================
-tiq_bank      49.3 x 20.6 um   1016.8 um2    seven comparators in threshold order, dummies
-                                             at each row end, IN on a spine
-tiq_shifter   6.35 x 5.70 um   36.2 um2      seven instances in the whole circuit
-tiq_readout   60 x 60 um die   3600 um2      22 flip-flops, sky130hd, routed with no violation
-============  ===============  ============  ==================================================
+=============  ================  ============  ==================================================
+Cell           Size              Area          Note
+=============  ================  ============  ==================================================
+tiq_regulator  221.0 x 201.3 um  44484 um2     reservoir under the Miller MIMs, matched input
+                                               pair, mirror, tail row and divider row
+tiq_test_mux   32.06 x 17.17 um  550.3 um2     SENSE and PAD gates mirrored around IN
+tiq_bank       49.3 x 20.6 um    1016.8 um2    seven comparators in threshold order, dummies
+                                               at each row end, IN on a spine
+tiq_shifter    6.35 x 5.70 um    36.2 um2      seven instances in the whole circuit
+tiq_readout    60 x 60 um die    3600 um2      22 flip-flops, sky130hd, routed with no violation
+=============  ================  ============  ==================================================
+
+.. image:: tiq_regulator_layout.png
+
+.. image:: tiq_test_mux_layout.png
 
 .. image:: tiq_bank_layout.png
 
@@ -305,14 +323,7 @@ Open items
 ----------
 
 Every row of the specification is built and met, apart from the stretch goal of absolute
-thresholds, and all three sign-off configurations end with SIGNOFF PASS in the run named
-above. The items below stay open.
-
-- The regulator, the mux and the enable shifter are not drawn, so every whole-circuit row
-  is met on the schematic of those blocks, with the bank and the shifters extracted.
-- The absolute error (stretch) is 99.3 mV at sf, against 30 mV. It gates nothing, and
-  reaching it needs trim or a rail that follows process (design note "Absolute
-  thresholds").
-- One planted slip, the PAD gate's PMOS gated by sel_pad, is caught by no check. It is
-  kept in tests/cases/faults/ and listed as a miss in tests/misses (design note
-  "Model bench").
+thresholds, and all five sign-off configurations end with SIGNOFF PASS in the run named
+above. The absolute error (stretch) is 99.8 mV at fs, against 30 mV. It gates nothing,
+and reaching it needs trim or a rail that follows process (design note "Absolute
+thresholds"). It stands in signoff/pending, which CI prints.

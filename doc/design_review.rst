@@ -258,3 +258,116 @@ new shifter free of ratioed inputs and of VREG current, with no hysteresis visib
      - minor
      - VDDL and VSS labelled on their rails
      - LVS of the shifter (analog configuration of tiq_shifter)
+
+Review of the landed work
+-------------------------
+
+The landed work (bank and shifters drawn, model, readout and production procedure) was
+run again on a clean clone with an empty HOME, and single benches were run outside CI at
+points that the rows do not reach. The bank and shifters were extracted and the
+regulator and mux schematic in those runs. Its findings are marked D.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A part whose rising T4 (835.0 mV) lies below T3 (841.2 mV) reads 0001011 at
+       836 mV, and the production procedure raised "not a thermometer code" in place
+       of returning its thresholds and a gap bin.
+     - serious
+     - each threshold from its own bit's transition; bins crossed and bubble ahead of
+       the gap bins, with every threshold and gap returned (negative where two
+       cross); tester faults still raise
+     - cases crossed_pair, crossed_on_falling_ramp, equal_thresholds and the bubble
+       cases of tests/cases/production (tests/test_production.py); production row;
+       note on crossed parts
+   * - D2
+     - The delay rows stepped from 80 mV before the threshold only. Steps from 0 V and
+       from 1.6 V to the same overdrive took 14.0 ns at sf and 15.3 ns at ss, 125 C,
+       VDDL 1.98 V, outside CI.
+     - moderate
+     - the delay bench also steps from 0 V up and from 1.6 V down to 20 mV past each
+       threshold, and keeps the worst step
+     - delay and delay_hot rows at every corner (CI run of 8763fd2, every block
+       extracted: 13.98 ns at sf, 15.19 ns at ss, 125 C, VDDL 1.98 V)
+   * - D3
+     - The heavy-load margin was taken at each corner's own temperature, so fast
+       silicon was never seen cold, where the bank current peaks.
+     - minor
+     - ff at -40 C (VIN 5.5 V, VDDL 1.98 V, low passives) joins the crossings
+     - ``make crossings`` (corner ff_cold, 60.8 deg with every block extracted); note
+       on the crossings
+   * - D4
+     - Start-up was taken with SENSE at 0.90 V only. At 0 V it settles in 0.79 us with
+       the same VREG peak.
+     - minor
+     - none, the case held
+     - the run of the finding
+   * - D5
+     - The function ramp crosses a threshold in about a nanosecond, and the slow ramps
+       kept only the first crossing of each output, so chatter at a trip point could
+       not show.
+     - minor
+     - the hysteresis bench counts every transition of each Q_k over its slow ramp up
+       and down
+     - project row ``chatter`` at every corner, -40, 27 and 125 C and both VDDL ends;
+       tests/test_transitions.py; note on the chatter count
+   * - D6
+     - Command benches ran the machine's python3, not the venv into which CI installs
+       numpy.
+     - minor
+     - .ci/run puts build/venv/bin first on PATH
+     - .ci/run on a clean clone
+   * - D7
+     - Two lists of what is not met, and the unmet stretch figure in neither.
+     - minor
+     - signoff/pending is the one list, with listed misses and unmet stretch figures
+       under keys with no colon; tests/misses is gone
+     - ``make pending`` in CI
+   * - D8
+     - benches/production.py carried a copy of the sign-off's log patterns to decide
+       whether ngspice failed.
+     - minor
+     - the bench fails on ngspice's exit status and on a missing or short table of its
+       own
+     - tests of the bench's reader with truncated, late and thinned tables
+       (tests/test_production.py)
+   * - D9
+     - ``make`` on a fresh clone did not build the layouts, and its grep let signoff's
+       "there is no file build/layout/tiq_bank.gds" through with exit 0.
+     - moderate
+     - the target builds the layouts first and fails unless T1 to T7 are printed
+     - ``make`` on a fresh clone
+
+Review of the plan for the drawn regulator
+------------------------------------------
+
+The plan for drawing the regulator and the mux was read by a reviewer with no part in
+it, from the as-built netlists, the design notes and the kit's files. Its finding on the
+regulator is marked T.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - With the reservoir under the Miller MIMs, the bottom plate of the MIM on GATE
+       adds about 137 fF there over metal 1, and the heavy-load margin falls to
+       41.4 deg at fs and 43.1 deg at ss (whole-circuit run with 137 fF more on GATE).
+     - serious
+     - Miller branch reordered as GATE, nulling resistor, MIM, MIM, VREG, each bottom
+       plate on the node nearer VREG
+     - pm_heavy at every corner with the regulator extracted (61.6 deg at fs, CI run of
+       8763fd2, 18.4 fF of wiring on GATE); the regulator's own row ``pm_heavy_alone``
+       (63.3 deg at ss); notes on the Miller branch order and the regulator layout

@@ -3,8 +3,8 @@ Absolute thresholds (stretch goal)
 
 The specification's stretch goal puts every threshold within 30 mV of nominal across
 process. The thresholds are untrimmed, and the goal is not met: the worst error is 99.3 mV
-at sf in the CI run of commit b0440ca. It is a stretch row, so it is printed and gates
-nothing.
+at sf in the CI run of commit b0440ca, and 99.8 mV at fs in the CI run of commit 8763fd2,
+with every block extracted. It is a stretch row, so it is printed and gates nothing.
 
 Thresholds at 27 C, without mismatch, from ``signoff sim signoff/tiq_window.toml
 thresholds --samples 0 --at temp=27 -j 5`` after commit d654456 (bank and shifters

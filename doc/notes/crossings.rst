@@ -3,7 +3,7 @@ Crossings of the specified ranges
 
 The five sign-off corners pair each process corner with one temperature and one supply.
 The specified ranges allow other pairings, and some of them stress a block harder. ``make crossings``
-runs each block's shortest bench once at six such crossings, outside CI. The corners are in benches/crossings.toml.
+runs each block's shortest bench once at seven such crossings, outside CI. The corners are in benches/crossings.toml.
 
 ==================  =======  ======  =====  ======  ====================  ======================
 Crossing            Process  Temp    VIN    VDDL    R and C               What it stresses
@@ -14,19 +14,50 @@ sf_cold             sf       -40 C   2.7 V  1.62 V  typical               sf at 
 fs_hot              fs       125 C   5.5 V  1.98 V  typical               fs at its other end
 ss_low_passives     ss       -40 C   2.7 V  1.62 V  low                   passives against MOS
 ff_high_passives    ff       125 C   5.5 V  1.98 V  high                  passives against MOS
+ff_cold             ff       -40 C   5.5 V  1.98 V  low                   fast and cold, peak
+                                                                          bank current
 ==================  =======  ======  =====  ======  ====================  ======================
 
-Run
----
+Run with every block extracted
+-----------------------------
+
+- Date: 2026-12-25, design of commit 8763fd2, with the regulator and the mux drawn.
+- ``make crossings JOBS=8``: ``signoff sim benches/crossings.toml thresholds hysteresis
+  delay startup loop mux``, the regulator, the mux, the bank and the shifters extracted
+  from their layouts, and the kit's logic cells from their extracted layouts.
+- The delay bench now also steps from 0 V and from 1.6 V, and the hysteresis bench counts
+  every transition of each output.
+
+Every figure met its limit at every crossing, and no output made an extra transition.
+
+==================  ========  ===========  =========  ========  ========  =========  ========  =========
+Crossing            Gap       Hysteresis   Delay      PM light  PM heavy  Settling   VREG max  Mux R_on
+                    (mV)      (mV)         (ns)       (deg)     (deg)     (us)       (V)       (ohm)
+==================  ========  ===========  =========  ========  ========  =========  ========  =========
+ss_cold             43.9      0.37         12.77      76.2      63.2      0.73       1.886     508
+ff_hot_low_vin      71.9      0.25         11.66      78.3      71.2      0.79       1.680     402
+sf_cold             42.7      0.35         11.17      75.8      61.9      0.71       1.885     258
+fs_hot              73.8      0.20         11.21      79.7      73.7      0.76       1.682     114
+ss_low_passives     43.8      0.39         12.78      76.2      62.6      0.62       1.884     508
+ff_high_passives    72.0      0.23         10.70      80.5      69.5      0.92       1.683     106
+ff_cold             57.9      0.24         8.77       76.2      60.8      0.58       1.884     64
+==================  ========  ===========  =========  ========  ========  =========  ========  =========
+
+The delay is now the worst over the near and the full-range steps, so it is 2 to 4 ns
+above the first run's. At ff_cold the bank current peaks, and the heavy-load margin there
+is 60.8 deg, the lowest of the crossings, against 61.6 deg at fs in the CI run of the same
+commit. The largest voltage across a compensation MIM was 1.35 V at VIN 2.7 V and 2.75 V
+at 5.5 V, with no overshoot, and the VREG excursions of the delay steps were 5.0 to
+11.7 mV.
+
+First run
+---------
 
 - Date: 2026-12-25, design of commit 82b4f8b (the same circuit as the 200-sample run).
 - ``signoff sim benches/crossings.toml thresholds delay startup loop mux``, every block
   from the schematic.
 - The thresholds bench of that commit still ramped up and back down at 2 mV/us and
   printed the hysteresis itself. The target now runs the hysteresis bench for that.
-
-Results
--------
 
 Every figure met its limit at every crossing. Nothing had to be mended.
 

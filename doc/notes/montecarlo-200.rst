@@ -59,6 +59,47 @@ T7     3.17 mV       0.74               47%
 Without the regulator's share, T6 and T7 spread by about 2.7 and 2.3 mV, close to the
 2.5 mV that the plan budgets for one threshold.
 
+Run with every block extracted
+------------------------------
+
+- Date: 2026-12-25, design of commit 8763fd2 (regulator with the Miller branch ordered
+  GATE, resistor, MIM, MIM, VREG and unit resistors, mux and regulator drawn).
+- ``make montecarlo JOBS=7``, the same bench, point and seeds, with the regulator, the
+  mux, the bank and the shifters extracted from their layouts.
+- Without mismatch this point gives 42.7 mV.
+
+The worst gap is 33.3 mV (sample 81, between T6 and T7), against 25 mV, and the 200 gaps
+range from 33.3 to 44.4 mV. VREG spreads by 3.10 mV (1 sigma).
+
+=======  =========  =========
+Gap      Mean       Sigma
+=======  =========  =========
+T1-T2    47.7 mV    3.31 mV
+T2-T3    46.6 mV    3.52 mV
+T3-T4    46.3 mV    3.53 mV
+T4-T5    45.6 mV    3.38 mV
+T5-T6    45.4 mV    3.57 mV
+T6-T7    42.8 mV    3.64 mV
+=======  =========  =========
+
+=====  ============  =================  =======================
+T_k    Sigma         dT_k / dVREG       Share of the variance
+=====  ============  =================  =======================
+T1     2.84 mV       0.34               14%
+T2     2.50 mV       0.31               15%
+T3     2.89 mV       0.47               25%
+T4     2.84 mV       0.46               25%
+T5     2.91 mV       0.50               29%
+T6     3.04 mV       0.58               35%
+T7     3.33 mV       0.70               43%
+=====  ============  =================  =======================
+
+The smallest mean gap sits 2.6 sigma above the worst sample and 4.9 sigma above the
+limit. The worst sample is 1.1 mV below that of the first run, which had the regulator and
+the mux from their schematics. The worst is still above 30 mV, so no comparator was
+enlarged. The model's yield draw (note "Records made
+with the model") still uses the first run's sigmas.
+
 Earlier draw
 ------------
 
