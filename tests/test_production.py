@@ -15,6 +15,7 @@ from production import BINS, Capture, CaptureError, Limits, Plan, Result, Timing
 CASES = os.path.join(os.path.dirname(__file__), "cases", "production")
 PARTS = json.load(open(os.path.join(CASES, "parts.json")))
 BAD = json.load(open(os.path.join(CASES, "bad_captures.json")))
+NO_CROSSING = json.load(open(os.path.join(CASES, "no_crossing.json")))
 FAULTS = [case for case in BAD if "error" in case]
 BUBBLES = [case for case in BAD if "bin" in case]
 TYPICAL = next(part for part in PARTS if part["name"] == "typical")
@@ -32,7 +33,8 @@ class SyntheticPart:
     """Seven comparators with their own rising and falling thresholds, read without noise.
 
     The bubble flag holds from the first code that is not 0..01..1 (Q7 first) until the
-    next reset, as the readout's does.
+    next reset, as the readout's does. A stuck output holds its bit on every burst, while
+    its comparator goes on switching behind it.
     """
 
     def __init__(self, rising_mv, falling_mv, fault=None):
@@ -58,7 +60,10 @@ class SyntheticPart:
         codes = []
         for level in levels:
             self.high = np.where(self.high, level >= self.falling, level > rising)
-            codes.append(tuple(int(bit) for bit in self.high[::-1]))
+            outputs = self.high.copy()
+            for k, bit in self.fault.get("stuck", []):
+                outputs[k - 1] = bit
+            codes.append(tuple(int(bit) for bit in outputs[::-1]))
         index = fault.get("reading")
         if "bits" in fault:
             codes[index] = tuple(fault["bits"])
@@ -81,6 +86,18 @@ class SyntheticPart:
 
 def millivolts(values):
     return np.array(values) * 1000
+
+
+def assert_thresholds(values, expected_mv):
+    """Found thresholds to 1 uV of expected, and None exactly where expected is null."""
+    assert [value is None for value in values] == [value is None for value in expected_mv]
+    found = [(value * 1000, mv) for value, mv in zip(values, expected_mv) if value is not None]
+    assert [value for value, _ in found] == pytest.approx([mv for _, mv in found], abs=1e-3)
+
+
+def expand_runs(runs):
+    """Levels in mV from [first, last, step] runs, each inclusive."""
+    return [level for first, last, step in runs for level in range(first, last + (1 if step > 0 else -1), step)]
 
 
 # KNOWN ANSWERS
@@ -136,13 +153,51 @@ def result_with(rising=RISING, falling=RISING, bubbles=()):
 
 
 def test_bins_in_order_of_checking():
-    assert BINS == ("crossed", "bubble", "gap_rising", "gap_falling", "hysteresis", "pass")
+    assert BINS == ("no_crossing", "crossed", "bubble", "gap_rising", "gap_falling", "hysteresis", "pass")
 
 
-def test_bin_pass_at_the_limits():
-    rising = (0.700, 0.725, 0.750, 0.775, 0.800, 0.825, 0.850)
-    falling = tuple(value - 0.004 for value in rising)
+# GUARD BAND
+
+def test_test_limits_known_answer():
+    limits = Limits()
+    assert limits.gap_test(0.001) == pytest.approx(0.030, abs=1e-9)
+    assert limits.hysteresis_test(0.001) == pytest.approx(0.002619, abs=1e-9)
+    # a half step, not a whole one, on each reading of a gap
+    assert limits.gap_test(0.002) == pytest.approx(0.031, abs=1e-9)
+    assert limits.hysteresis_test(0.002) == pytest.approx(0.001619, abs=1e-9)
+    assert Limits(pad_agreement=0.001).gap_test(0.001) == pytest.approx(0.028, abs=1e-9)
+    assert Limits(ramp_lag=0.0).hysteresis_test(0.001) == pytest.approx(0.003, abs=1e-9)
+
+
+def test_bin_pass_at_the_test_limits():
+    rising = (0.700, 0.730, 0.760, 0.790, 0.820, 0.850, 0.880)
+    falling = tuple(round(value - 0.002619, 9) for value in rising)
     assert result_with(rising, falling).bin == "pass"
+    assert result_with(rising, tuple(value + 0.002619 for value in rising)).bin == "pass"
+
+
+@pytest.mark.parametrize("ramp", ["rising", "falling"])
+@pytest.mark.parametrize("index", [0, 5])
+def test_gap_a_microvolt_inside_the_guard_band_fails(ramp, index):
+    thresholds = {"rising": [0.700 + 0.030 * k for k in range(7)], "falling": [0.700 + 0.030 * k for k in range(7)]}
+    for k in range(index + 1, 7):
+        thresholds[ramp][k] -= 0.000001
+    assert result_with(**thresholds).bin == f"gap_{ramp}"
+
+
+@pytest.mark.parametrize("index", [0, 6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hysteresis_a_microvolt_over_the_test_limit_fails(index, sign):
+    falling = list(RISING)
+    falling[index] -= sign * 0.002619
+    assert result_with(falling=falling).bin == "pass"
+    falling[index] -= sign * 0.000001
+    assert result_with(falling=falling).bin == "hysteresis"
+
+
+def test_plan_too_coarse_for_the_hysteresis_limit():
+    with pytest.raises(ValueError, match="no hysteresis that can pass"):
+        measure(SyntheticPart(TYPICAL["rising_mv"], TYPICAL["falling_mv"]), Plan(fine_step=0.004))
 
 
 @pytest.mark.parametrize("index", [0, 6])
@@ -194,6 +249,36 @@ def test_crossed_ahead_of_bubble():
 
 
 @pytest.mark.parametrize("ramp", ["rising", "falling"])
+@pytest.mark.parametrize("index", [0, 6])
+def test_missing_threshold_ahead_of_every_other_bin(ramp, index):
+    thresholds = {"rising": list(RISING), "falling": list(RISING)}
+    thresholds[ramp][index] = None
+    result = result_with(**thresholds)
+    assert result.bin == "no_crossing"
+    assert result.missing == ((index + 1, ramp),)
+    assert getattr(result, f"{ramp}_gaps")[min(index, 5)] is None
+    assert result.hysteresis[index] is None
+    assert result.hysteresis[6 - index] == 0.0
+
+    # the same part with a crossed pair at the other end and a bubble
+    other = 6 - index
+    crossed = {"rising": list(RISING), "falling": list(RISING)}
+    crossed[ramp][other] += 0.070 if other == 0 else -0.070
+    assert result_with(**crossed, bubbles=[0.950]).bin == "crossed"
+    crossed[ramp][index] = None
+    assert result_with(**crossed, bubbles=[0.950]).bin == "no_crossing"
+
+
+def test_missing_on_both_ramps_listed_rising_first():
+    rising, falling = list(RISING), list(RISING)
+    rising[6], falling[3] = None, None
+    result = result_with(rising, falling)
+    assert result.missing == ((7, "rising"), (4, "falling"))
+    assert result.rising_gaps[5] is None and result.rising_gaps[4] == pytest.approx(0.060)
+    assert result.falling_gaps[2] is None and result.falling_gaps[3] is None
+
+
+@pytest.mark.parametrize("ramp", ["rising", "falling"])
 def test_bubble_ahead_of_gaps_and_hysteresis(ramp):
     thresholds = {"rising": list(RISING), "falling": list(RISING)}
     thresholds[ramp][4] = thresholds[ramp][3] + 0.010
@@ -221,6 +306,31 @@ def test_bubble_bins_with_every_threshold(case):
     assert millivolts(result.bubbles) == pytest.approx(case["expected_bubbles_mv"], abs=1e-3)
     assert result.levels == case["levels"]
     assert result.bin == case["bin"]
+
+
+# PARTS WITH NO CROSSING
+
+@pytest.mark.parametrize("case", NO_CROSSING, ids=[case["name"] for case in NO_CROSSING])
+def test_part_without_a_crossing_bins_with_every_threshold_found(case):
+    tester = SyntheticPart(case["rising_mv"], case["falling_mv"], case)
+    result = measure(tester)
+    assert_thresholds(result.rising, case["expected_rising_mv"])
+    assert_thresholds(result.falling, case["expected_falling_mv"])
+    assert millivolts(result.bubbles) == pytest.approx(expand_runs(case["expected_bubble_runs_mv"]), abs=1e-3)
+    missing = [(k, ramp) for ramp in ("rising", "falling")
+               for k, value in enumerate(case[f"expected_{ramp}_mv"], 1) if value is None]
+    assert list(result.missing) == missing
+    assert result.levels == case["levels"]
+    assert tester.bursts == case["bursts"] and tester.resets == case["bursts"]
+    assert result.bin == case["bin"]
+
+
+def test_stuck_low_q4_reads_bubbles_above_t5_only():
+    case = next(case for case in NO_CROSSING if case["name"] == "q4_stuck_low")
+    tester = SyntheticPart(case["rising_mv"], case["falling_mv"], case)
+    captures = tester.burst([0.950, 0.955, 0.965])
+    assert [capture.bits for capture in captures] == [(0, 0, 0, 0, 1, 1, 1), (0, 0, 0, 0, 1, 1, 1), (0, 0, 1, 0, 1, 1, 1)]
+    assert [capture.bubble for capture in captures] == [False, False, True]
 
 
 # BRACKETS OF ONE RAMP
@@ -256,12 +366,40 @@ def test_bracket_follows_its_own_bit(rising):
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("k", [1, 7])
 @pytest.mark.parametrize("step", [0, 12])
-def test_crossing_at_either_end_of_the_ramp_fails(rising, k, step):
+def test_crossing_at_either_end_of_the_ramp_is_none(rising, k, step):
     steps = [1, 2, 4, 5, 7, 9, 11]
     steps[k - 1] = step
     levels = LEVELS if rising else LEVELS[::-1]
-    with pytest.raises(CaptureError, match=f"T{k} has no crossing inside the ramp"):
-        production.brackets(levels, ramp_codes(steps, rising), rising)
+    brackets = production.brackets(levels, ramp_codes(steps, rising), rising, 0.020)
+    assert brackets[k - 1] is None
+    other = 7 - k
+    assert brackets[other] == pytest.approx((levels[steps[other] - 1], levels[steps[other]]))
+    assert production.thresholds(levels, ramp_codes(steps, rising), rising, 0.020)[k - 1] is None
+
+
+def test_tie_with_an_end_of_the_ramp_is_none():
+    codes = ramp_codes([2, 3, 6, 7, 8, 9, 10])
+    codes[0] = (1, 0, 0, 0, 0, 0, 0)
+    codes[1] = (0, 1, 0, 0, 0, 0, 0)
+    brackets = production.brackets(LEVELS, codes, True)
+    assert brackets[0] is None
+    assert brackets[1] == pytest.approx((0.600, 0.660))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_fine_ramp_may_miss_only_a_comparator_that_started_across(rising):
+    levels = LEVELS if rising else LEVELS[::-1]
+    pairs = [(levels[step - 1], levels[step]) for step in (1, 2, 4, 5, 7, 9, 11)]
+    opposite = pairs[:6] + [None]
+    started = ramp_codes([1, 2, 4, 5, 7, 9, 0], rising)
+    never = ramp_codes([1, 2, 4, 5, 7, 9, 12], rising)
+    fine = production.procedure.fine_thresholds
+    assert fine(levels, started, rising, pairs, opposite, 0.020)[6] is None
+    assert fine(levels, started, rising, pairs, opposite, 0.020)[5] == pytest.approx((levels[8] + levels[9]) / 2)
+    with pytest.raises(CaptureError, match="T7 crosses the coarse ramp"):
+        fine(levels, never, rising, pairs, opposite, 0.020)
+    with pytest.raises(CaptureError, match="T7 crosses the coarse ramp"):
+        fine(levels, started, rising, pairs, pairs, 0.020)
 
 
 def test_bits_are_read_q7_first():
