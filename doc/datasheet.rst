@@ -267,25 +267,99 @@ clock stopped. The procedure reads the part in two bursts:
 Each threshold T_k is found from Q_k alone. On each ramp it is placed at the step of Q_k
 that leaves the fewest of its readings wrong, and is the midpoint of the last level before
 that step and the first level after it. rst_n is pulsed low ahead of each burst. The
-procedure uses at most 400 pad levels (368 for seven separate crossings). It returns every
-threshold and gap, with a negative gap where two thresholds cross, and the pad levels at
-which a code that is not a thermometer code was read. The readout's bubble flag is set by
-such a code and must agree with the codes read since the reset. The procedure stops with
-an error, and gives no bin, on a missing or empty capture, a capture at another level, a
-wrong bit count, a bit or bubble flag that is not 0 or 1, a bubble flag that disagrees with
-the codes, a thermometer code that goes back against the ramp, a threshold outside the
-window, a fine ramp that misses a crossing, or a plan over 400 levels.
+procedure uses at most 400 pad levels (368 for seven separate crossings). The readout's
+bubble flag is set by a code that is not a thermometer code and must agree with the codes
+read since the reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Contents
+   * - rising, falling
+     - T1 to T7 on each ramp, V, and None for a threshold that Q_k did not cross inside
+       the window
+   * - rising_gaps, falling_gaps
+     - T_k+1 minus T_k, negative where two thresholds cross, None next to a missing one
+   * - hysteresis
+     - rising minus falling of each T_k, None where either is missing
+   * - missing
+     - (k, ramp) of every missing threshold, rising ramp first
+   * - bubbles
+     - pad levels at which a code that is not a thermometer code was read
+   * - levels
+     - pad levels read
+   * - bin
+     - the first bin of the table below whose condition holds
+
+A threshold is missing when Q_k holds one value over the whole ramp, because T_k lies
+outside the window or Q_k is stuck. A comparator that does not fall inside the window
+starts the fine ramp up already high, so its rising threshold is missing as well. A part
+whose outputs never change gets no fine burst. The procedure stops with a CaptureError,
+and gives no bin, on a missing or empty capture, a capture at another level, a wrong bit
+count, a bit or bubble flag that is not 0 or 1, a bubble flag that disagrees with the
+codes, a thermometer code that goes back against the ramp, a fine ramp that misses a
+crossing of the coarse ramp or crosses where the coarse ramp did not, or a plan over 400
+levels.
 
 ========================  ===========================================================
 Bin                       Condition, checked in this order
 ========================  ===========================================================
+no_crossing               a threshold is missing on either ramp
 crossed                   an adjacent gap, rising or falling, is below 0
 bubble                    a code that is not a thermometer code was read at some level
-gap_rising                an adjacent gap of the rising thresholds is below 25 mV
-gap_falling               an adjacent gap of the falling thresholds is below 25 mV
-hysteresis                a rising and a falling threshold differ by more than 4 mV
+gap_rising                an adjacent gap of the rising thresholds is below 30 mV
+gap_falling               an adjacent gap of the falling thresholds is below 30 mV
+hysteresis                a rising and a falling threshold differ by more than 2.619 mV
 pass                      none of the above
 ========================  ===========================================================
+
+A missing threshold leaves its gaps unknown, and a stuck output can also give bubbles (a
+stuck-low Q4 gives one at every level above T5), so no_crossing is checked ahead of
+crossed and bubble.
+
+The gap and hysteresis limits are guard-banded by the screen's own error, so that a part
+outside the limits cannot pass. Each reading of a threshold carries two errors:
+
+- the half step of its bracket, at most 0.5 mV, with a sign set by where the threshold
+  falls in its step,
+- the difference between the pad path and SENSE, which the production row holds within
+  the specification's 2 mV pad agreement at typical (0.691 mV in the CI run of
+  8763fd2). The limit is used, not the figure, because the figure comes from one part at
+  one corner. The figure includes that part's half steps, but another part falls
+  elsewhere in its steps, so the half step is added on top.
+
+A gap is the difference of two comparators at two levels, and nothing makes the pad
+error of one follow that of the other, so every term of both readings adds. The two
+readings of one hysteresis come from one comparator through the same path at levels a few
+millivolts apart, each held for 2 us, so the pad error is common to both and drops out.
+The hysteresis row, however, reads on a ramp whose lag adds to the part's own hysteresis
+in both directions, while held levels read no lag. That share is bounded by the row's
+worst figure, 0.381 mV, and is added.
+
+=========================================  ===========  ===========
+Term                                       Gap          Hysteresis
+=========================================  ===========  ===========
+Half steps of two readings                 1.0 mV       1.0 mV
+Pad agreement of two readings              4.0 mV       0
+Lag of the hysteresis row's ramp           0            0.381 mV
+Guard band                                 5.0 mV       1.381 mV
+Limit                                      25 mV        4 mV
+Test limit                                 30.0 mV      2.619 mV
+=========================================  ===========  ===========
+
+The gap limit is the specification's and the hysteresis limit is that of the hysteresis
+row. With the default plan every threshold reads on a half millivolt, so gaps and
+hysteresis read in whole millivolts. A gap then passes from 30 mV, and a hysteresis up to
+2 mV. A plan with a coarser fine step widens both guard bands, and one of 4 mV leaves
+no hysteresis that can pass, so the procedure refuses it.
+
+The guard band costs the parts whose smallest gap lies between 25 and 30 mV. The draw
+that ``make yield`` makes (``draw()`` of model/yield_gap.py, 200,000 parts with seed 1
+from the recorded 200-sample run at sf, -40 C, the worst point of the gap row) was
+counted in that band. It holds 34 parts, a fraction of 1.7e-4, and none lies below 25 mV.
+The model gives true gaps, so a part within the screen's error of 30 mV can read on
+either side of it.
 
 The production row runs the procedure on the whole transistor circuit at tt with the
 readout logic in the same ngspice simulation (Icarus through d_cosim), and compares its
