@@ -430,6 +430,9 @@ def main():
         if direct and direct.poll() is None:
             direct.kill()
             direct.wait()
+    if result.missing:
+        missing = ", ".join(f"T{k} {ramp}" for k, ramp in result.missing)
+        sys.exit(f"production: the part bins {result.bin}, with no crossing inside the window for {missing}")
     print(report(result, direct_rising, direct_falling, tester.settle))
 
 
