@@ -1,7 +1,8 @@
 * SUPPLIES
 * VIN and VDDL come from the corner. Each has a small source resistance, and VREF is the
-* bench reference behind its own output resistance.
-vvin vin_source 0 {vdd}
+* bench reference behind its own output resistance. VIN also has an AC magnitude and a
+* PWL, both idle here, for the supply-rejection benches.
+vvin vin_source 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})
 rvin vin_source vin 2
 vvddl vddl_source 0 {vddl}
 rvddl vddl_source vddl 2

@@ -19,9 +19,9 @@ ven en_drive 0 {vddl}
 xben en_drive 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 
 * HEAVY LOAD
-* The 150 uA that the regulator is sized for, and 2 pF for the bank's gates and wiring,
-* about twice the bank's own (some 0.7 pF of thin-oxide gate and 0.15 pF of wire).
-iload vreg 0 150u
+* bank_load is set by the row, and 2 pF stands for the bank's gates and wiring, about twice
+* the 3-bit bank's own (some 0.7 pF of thin-oxide gate and 0.15 pF of wire).
+iload vreg 0 {bank_load}
 cload vreg 0 2p
 
 * The rail that the corner expects, read back by the control section

@@ -10,7 +10,7 @@ vsense sense_drive 0 0.9
 
 .control
 set num_threads=1
-save v(en) v(vddl) v(xdut.xcore.vreg) v(xdut.xcore.xreg.compr) v(xdut.xcore.xreg.compm)
+save v(en) v(vddl) v(vin) v(xdut.xcore.vreg) v(xdut.xcore.xreg.compr) v(xdut.xcore.xreg.compm)
 tran 5n 70u
 let vreg = v(xdut.xcore.vreg)
 
@@ -35,7 +35,7 @@ let overshoot = (vreg_high - vreg_final) * 1000
 
 * COMPENSATION STRESS
 * Both series MIMs, over the whole run with both EN low phases
-let vcap_vreg = abs(vreg - v(xdut.xcore.xreg.compm))
+let vcap_vreg = abs(v(vin) - v(xdut.xcore.xreg.compm))
 let vcap_gate = abs(v(xdut.xcore.xreg.compr) - v(xdut.xcore.xreg.compm))
 let vcap_vreg_max = -100
 let vcap_gate_max = -100

@@ -18,14 +18,18 @@ set typical = vin3v6
 set high = vin5v5
 
 * THRESHOLDS AT EACH SUPPLY
-* VIN is set here, over the corner's own, at both ends of its range and at 3.6 V.
+* VIN is set here, over the corner's own, at both ends of its range and at 3.6 V. The
+* transient takes VIN from its PWL, so that is set with the DC value.
 alter vvin dc = 2.7
+alter @vvin[pwl] = [ 0 2.7 1 2.7 ]
 .include find_thresholds.ctl
 set at_low = ( $thresholds )
 alter vvin dc = 3.6
+alter @vvin[pwl] = [ 0 3.6 1 3.6 ]
 .include find_thresholds.ctl
 set at_typical = ( $thresholds )
 alter vvin dc = 5.5
+alter @vvin[pwl] = [ 0 5.5 1 5.5 ]
 .include find_thresholds.ctl
 set at_high = ( $thresholds )
 

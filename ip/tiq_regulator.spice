@@ -32,8 +32,8 @@ xtail6 TAIL TAILG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 * OTA
 xinfb MIRROR FBIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion, lowest Vgs for the tail headroom
 xinref GATE VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches xinfb
-xmirror1 MIRROR MIRROR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, small for a high mirror pole
-xmirror2 GATE MIRROR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmirror1
+xmirror1 MIRROR MIRROR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide, so its Vsg stays near the pass device's and the pair's drains see alike Vds
+xmirror2 GATE MIRROR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches xmirror1
 
 * PASS DEVICE
 xpass VREG GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, so 150 uA more needs only 0.24 V on the gate
@@ -42,13 +42,18 @@ xgateup GATE ON VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 * VIN ramps up does not lift it.
 xvregoff VREG OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only has to sink the coupled charge
 
-* MILLER COMPENSATION
-* GATE, nulling resistor, MIM, MIM, VREG. Each MIM's bottom plate (second terminal, metal 3)
-* faces VREG, so its parasitic lands on COMPM or on VREG and none on GATE, where every
-* femtofarad moves the gate pole. Two equal MIMs in series share the 5.5 V that stands
-* between GATE and VREG while disabled. COMPM has no other DC path, so two pseudo-resistors
+* COMPENSATION
+* GATE, nulling resistor, MIM, MIM, VIN. The branch is tied to VIN and not to VREG, so
+* that above the loop's bandwidth GATE follows VIN through 70 kohm and the pass device's
+* source-gate voltage holds while VIN ripples. Tied to VREG as a Miller branch, it held
+* GATE to VREG instead, and VIN then reached VREG at -23 dB near 2 MHz. The loop keeps its
+* shape: VREG's reservoir sets the dominant pole, the OTA's gain above the zero is gm times
+* the nulling resistor, and the MIMs give the OTA its DC gain. Each MIM's bottom plate
+* (second terminal, metal 3) is on its node nearer VIN, so none lands on GATE, where
+* every femtofarad moves the gate pole. Two equal MIMs in series share VIN - GATE, which
+* reaches 5.5 V if VREG is held low. COMPM has no other DC path, so two pseudo-resistors
 * (back-to-back PMOS, far above the MIM impedance at the loop crossover) hold it halfway
-* between COMPR and VREG.
+* between COMPR and VIN.
 * Nulling resistor, 11 units of 12.3 um in series, 70 kohm, zero placed under the
 * light-load crossover
 xnull1 GATE rn1 VSS sky130_fd_pr__res_high_po w=0.69 l=12.3 $ unit of the resistor rows
@@ -67,12 +72,12 @@ xcompr1 COMPR COMPM sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the GATE-si
 xcompr2 COMPR COMPM sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the GATE-side MIM
 xcompr3 COMPR COMPM sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the GATE-side MIM
 xcompr4 COMPR COMPM sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the GATE-side MIM
-xcompv1 COMPM VREG sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VREG-side MIM
-xcompv2 COMPM VREG sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VREG-side MIM
-xcompv3 COMPM VREG sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VREG-side MIM
-xcompv4 COMPM VREG sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VREG-side MIM
+xcompv1 COMPM VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VIN-side MIM
+xcompv2 COMPM VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VIN-side MIM
+xcompv3 COMPM VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VIN-side MIM
+xcompv4 COMPM VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ square of the VIN-side MIM
 xhold1 COMPM HOLDV HOLDV HOLDV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, leakage only
-xhold2 VREG HOLDV HOLDV HOLDV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, leakage only
+xhold2 VIN HOLDV HOLDV HOLDV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, leakage only
 xhold3 COMPM HOLDG HOLDG HOLDG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, leakage only
 xhold4 COMPR HOLDG HOLDG HOLDG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, leakage only
 
