@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
@@ -56,10 +57,13 @@ pending:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's CPU time (user and system, its simulations included) is printed
+# beside its wall time, so that runs on different machines compare by work done.
 signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  TIMEFORMAT="== $$config: user %U s, system %S s, wall %R s"; \
+	  time $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # RECORDED RUNS, OUTSIDE CI
@@ -72,9 +76,10 @@ montecarlo:
 	  --samples 200 -j $(JOBS) --out build/montecarlo > build/montecarlo.log
 	$(PYTHON) benches/montecarlo.py build/montecarlo/spec/thresholds --samples 200
 
-# Each block's shortest bench at the crossings that the sign-off corners miss
+# Each block's shortest bench, and the supply-rejection benches, at the crossings that the
+# sign-off corners miss
 crossings:
-	$(SIGNOFF) sim benches/crossings.toml thresholds hysteresis delay startup loop mux -j $(JOBS) --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml thresholds hysteresis delay startup loop mux psrr ripple line_step -j $(JOBS) --out build/crossings
 
 # The model's thresholds at -40, 27 and 125 C against the drift bench, at one corner
 model-drift: model

@@ -35,20 +35,20 @@ let overshoot = (vreg_high - vreg_final) * 1000
 
 * COMPENSATION STRESS
 * Both series MIMs, over the whole run with both EN low phases
-let vcap_vreg = abs(v(vin) - v(xdut.xcore.xreg.compm))
+let vcap_vin = abs(v(vin) - v(xdut.xcore.xreg.compm))
 let vcap_gate = abs(v(xdut.xcore.xreg.compr) - v(xdut.xcore.xreg.compm))
-let vcap_vreg_max = -100
+let vcap_vin_max = -100
 let vcap_gate_max = -100
-meas tran vcap_vreg_max max vcap_vreg
+meas tran vcap_vin_max max vcap_vin
 meas tran vcap_gate_max max vcap_gate
-let vcap_max = max(vcap_vreg_max, vcap_gate_max)
+let vcap_max = max(vcap_vin_max, vcap_gate_max)
 
 * OFF STATE
 let vreg_off = -100
 meas tran vreg_off find vreg at=69.9u
 
 let missing = (t_enable lt -99) + (vreg_final lt -99) + (t_settled lt -99) + (vreg_peak lt -99)
-let missing = missing + (vreg_high lt -99) + (vcap_vreg_max lt -99) + (vcap_gate_max lt -99) + (vreg_off lt -99)
+let missing = missing + (vreg_high lt -99) + (vcap_vin_max lt -99) + (vcap_gate_max lt -99) + (vreg_off lt -99)
 if missing > 0
   echo "Error: a start-up measure failed"
 else

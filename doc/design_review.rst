@@ -371,3 +371,103 @@ regulator is marked T.
      - pm_heavy at every corner with the regulator extracted (61.6 deg at fs, CI run of
        8763fd2, 18.4 fF of wiring on GATE); the regulator's own row ``pm_heavy_alone``
        (63.3 deg at ss); notes on the Miller branch order and the regulator layout
+
+Review of the drawn regulator and mux
+-------------------------------------
+
+The landed work with every block drawn was run again on a clean clone, and single benches
+were run with VIN moving in time, which no row did. Its findings are marked E.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - CI's cost had grown, and wall time alone could not compare landings made on
+       different machines. The loop, delay and model benches were the longest runs, and
+       the model bench ran again at every corner under its planted fault.
+     - moderate
+     - CPU time (user and system) of each configuration and of the whole CI run printed
+       by CI and recorded in the README; the longest benches cut in work with the same
+       corners, points, steps and limits
+     - the README's CPU-minutes of the whole-circuit configuration before and after, both
+       measured on one machine; design note on the cost of CI
+   * - E2
+     - The Miller branch tied GATE to VREG above the loop's zero, so VIN reached VREG at
+       -23 dB near 2 MHz (tt) and -21 dB at worst, and 200 mV of square ripple moved
+       VREG by about 12 mV. No row moved VIN in time.
+     - serious for the 4-bit quantizer, moderate for the 3-bit one
+     - compensation branch tied to VIN, so GATE follows VIN above the loop's bandwidth;
+       wider mirror for the DC shift
+     - project rows ``ripple``, ``ripple_vreg``, ``line_step``, ``line_vreg``,
+       ``supply_dc`` and ``psrr`` at every corner; the datasheet's PSRR curve; design
+       note on the regulator's supply rejection
+   * - E3
+     - The production bins compared gaps and hysteresis with the limits directly, so a
+       true gap of 24.9 mV read 25.0 mV and passed.
+     - moderate
+     - test limits guard-banded by the screen's own error (30 mV and 2.619 mV), with the
+       derivation and yield cost in the datasheet's production section
+     - cases gap_24_9_reads_25 and gap_one_guard_band_above_limit in
+       tests/cases/production; design note on the guard band
+   * - E4
+     - A part with a comparator that never switched inside the ramp made the screen
+       raise the error meant for a tester fault, so it got no bin and no thresholds.
+     - moderate
+     - bin ``no_crossing``, checked first, with every threshold that was found; tester
+       faults still raise
+     - cases t7_above_window, q4_stuck_low, q1_stuck_high and the other no-crossing cases
+       in tests/cases/production
+
+Review of the supply-rejection plan
+-----------------------------------
+
+The plan for the supply-rejection rows was read by a reviewer with no part in it, who
+ran three short decks of its own. Its findings are marked P.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A native NMOS follower cannot supply the pass device at VIN 2.7 V: at ss,
+       -40 C and 300 uA it drops 0.66 to 0.85 V and leaves the pass device in triode.
+     - serious
+     - struck as the pass device's supply; the chosen rail adds nothing between VIN and
+       the pass device
+     - headroom table at VIN 2.7 V, -40 C, ss and sf, 300 uA, in the note on supply
+       rejection; ``pm_heavy_alone`` at 150 and 300 uA at every corner
+   * - P2
+     - A square ripple is worst at the lowest switching frequency, and the worst
+       rejection lies at crossings outside the five corners.
+     - serious
+     - ripple at 1, 2 and 3 MHz; ripple and psrr at fs, 125 C, 5.5 V and sf, -40 C,
+       2.7 V in the recorded crossings run
+     - row ``ripple``; ``make crossings``, recorded in the note on crossings
+   * - P3
+     - A flat -36 dB turns each 200 mV edge into a 3.2 mV rail step, beyond the ripple
+       budget.
+     - moderate
+     - psrr at most -40 dB from 1 kHz to 10 MHz
+     - row ``psrr``
+   * - P4
+     - A rail that passes the 3-bit code rows (sensitivity 0.72) can still move a 4-bit
+       threshold (0.9) past its share.
+     - moderate
+     - the ripple and line-step benches print VREG's peak excursion
+     - rows ``ripple_vreg`` and ``line_vreg``
+   * - P5
+     - The line-step budget counted a DC shift that no row held, and left noise out.
+     - minor
+     - a row holds the DC shift at 1.2 mV, leaving 3.3 mV of VREG movement for the step
+     - row ``supply_dc``

@@ -75,6 +75,34 @@ def test_startup_waveform():
     assert settle == pytest.approx(0.69294)
 
 
+def test_psrr_envelope_is_the_worst_point_at_each_frequency():
+    envelopes, worst, limit, source = plots.read_psrr(str(SPEC), corners=("tt",))
+    frequency, transfer = envelopes["tt"]
+    assert list(frequency) == [1e3, 1e4, 1e5, 1e6]
+    # idle, mid and below7 each hold the worst at a different frequency
+    assert list(transfer) == [-50.0, -55.0, -44.0, -45.0]
+    assert worst == {"tt": -44.0}
+    assert limit == -40
+    assert source == "tiq_bank extracted"
+
+
+def test_psrr_missing_point_fails(spec):
+    (spec / "psrr" / "tt" / "psrr_mid.txt").unlink()
+    with pytest.raises(FileNotFoundError, match="psrr_mid.txt"):
+        plots.read_psrr(str(spec), corners=("tt",))
+
+
+def test_psrr_garbled_or_mismatched_sweep_fails(spec):
+    below = spec / "psrr" / "tt" / "psrr_below7.txt"
+    text = below.read_text()
+    below.write_text(text.replace("-4.4000000000e+01", "nan"))
+    with pytest.raises(ValueError, match="not finite"):
+        plots.read_psrr(str(spec), corners=("tt",))
+    below.write_text(text.replace("1.0000000000e+05", "2.0000000000e+05"))
+    with pytest.raises(ValueError, match="different frequencies"):
+        plots.read_psrr(str(spec), corners=("tt",))
+
+
 def test_gaps_of_every_sample(tmp_path):
     nominal = 720.0 + 60.0 * np.arange(7)
     for number, shift in ((1, 0.0), (2, 31.0), (3, -27.0)):

@@ -9,3 +9,4 @@ Run folders cut down for tests/test_plots.py, laid out as signoff leaves them un
 | current_sweep/tt/run.log | three levels of the current_sweep bench at tt, out of order, and its largest current |
 | loop/tt/loop_light.txt, loop_heavy.txt, run.log | five-point curves made up for the test, each with its 0 dB fall halfway between 1 and 10 MHz on a log scale (phase -110 and 250 deg there) |
 | startup/tt/startup_waveform.txt, run.log | five rows of the start-up bench's waveform at tt and three of its figures |
+| psrr/tt/psrr_idle.txt, psrr_mid.txt, psrr_below7.txt, run.log | four-point sweeps made up for the test, each the worst of the three at a different frequency, and the bench's figures |
