@@ -5,7 +5,7 @@ set out build/layout
 # Rows from the bottom: the reservoir with the MIMs over it, the VREG bus, the VSS rail,
 # the NMOS tier with the resistor rows and the NPN, the channel, the PMOS tier, the VIN rail.
 set vss_rail {154.0 156.95}       ;# metal 1, under 3 um wide to keep the 0.14 um spacing
-set vin_rail {199.0 201.0}        ;# metal 1, x 54.5 to 116.5
+set vin_rail {199.0 201.0}        ;# metal 1, x 37.5 to 116.5
 set n_base 156.5                  ;# ring bottom of the NMOS tier
 set p_top 199.5                   ;# ring top of the PMOS tier
 set row_base 158.0                ;# bottom of both resistor rows
@@ -275,7 +275,7 @@ foreach k {0 2 4 6 8 9} {
     vwire m2 $x $bar_y(0) $vreg_bus_y 0.38
 }
 
-# MILLER AND FEEDBACK CAPACITORS
+# COMPENSATION AND FEEDBACK CAPACITORS
 # Generator units: capm in the middle, the top plate on metal 4 over it, and the bottom
 # plate (metal 3) brought up to a metal 4 stub at one edge. Columns from the left: two of
 # xcompv, two of xcompr, all but the last mirrored, so that xcompr's plain edges face
@@ -308,7 +308,7 @@ foreach x $col_x mirror {1 1 1 0} {
 }
 set mim_top [expr {[lindex $row_y 1] + $by2}]
 
-# Bottom plates, one metal 3 sheet each: xcompv on VREG, xcompr on COMPM
+# Bottom plates, one metal 3 sheet each: xcompv on VIN, xcompr on COMPM
 foreach {first last} {0 1 2 3} {
     rect m3 [expr {[lindex $col_x $first] + $bx1}] [expr {[lindex $row_y 0] + $by1}] \
         [expr {[lindex $col_x $last] + $bx2}] $mim_top
@@ -316,7 +316,7 @@ foreach {first last} {0 1 2 3} {
 
 # Top plates. Each column's rows join. xcompr's columns join across their middle gap
 # (COMPR), the inner xcompv column meets xcompr's stubs, and the two xcompv columns meet
-# over the top edge, clear of the VREG stubs between them (COMPM).
+# over the top edge, clear of the VIN stubs between them (COMPM).
 foreach x $col_x {
     rect m4 [expr {$x - 5}] [expr {[lindex $row_y 0] + $py2 - 0.5}] [expr {$x + 5}] [expr {[lindex $row_y 1] + $py1 + 0.5}]
 }
@@ -329,8 +329,6 @@ rect m4 [expr {[lindex $col_x 0] - 5}] $compm_bar [expr {[lindex $col_x 1] + 5}]
 foreach x [lrange $col_x 0 1] {
     rect m4 [expr {$x - 2.5}] [expr {[lindex $row_y 1] + $py2 - 0.5}] [expr {$x + 2.5}] $compm_bar
 }
-rect m3 18 $mim_top 30 [expr {$vreg_bus_y + 0.4}]
-foreach x {20 24 28} {via 2 3 $x $vreg_bus_y}
 
 # MIM across Ra: two halves in a column under FB's end of the divider
 set ff_x 153.0
@@ -465,7 +463,6 @@ set clrn [put [device ${cell}_clrn nfet_01v8 {w 0.42 l 0.15 nf 1 guard 1 topc 1 
 
 set pass [pplace ${cell}_pass $p5 {w 10 l 0.5 nf 4} 56.0]
 set gup [pplace ${cell}_gateup $p5 {w 4 l 0.5 nf 1} 61.3]
-set mir [pplace ${cell}_mirror $p5 {w 4 l 2 nf 2 doverlap 0} 74.5]
 set latp1 [pplace ${cell}_latp1 $p5 {w 0.42 l 4 nf 1} 103.5]
 set latp2 [pplace ${cell}_latp2 $p5 {w 0.42 l 4 nf 1} 110.0]
 set clrp [pplace ${cell}_clrp pfet_01v8 {w 0.84 l 0.15 nf 1} 118.48]
@@ -474,35 +471,56 @@ set clrp [pplace ${cell}_clrp pfet_01v8 {w 0.84 l 0.15 nf 1} 118.48]
 set hold_v [put [device ${cell}_holdv $p5 {w 0.42 l 1 nf 2 guard 1 topc 1 botc 0}] 43.33 $row_base]
 set hold_g [put [device ${cell}_holdg $p5 {w 0.42 l 1 nf 2 guard 1 topc 1 botc 0}] 50.33 $row_base]
 
-# INPUT PAIR
-# Fingers A B B A (xinfb, xinref, xinref, xinfb) on one diffusion, so that xinref's drain
-# on GATE is a single shared column. The ring is widened to hold a dummy beside each
-# outer finger. The dummies are flattened into the pair's cell: as cells of their own,
-# Magic's thick-oxide marker (HVI) of the pair and of the dummies disagree.
+# INPUT PAIR AND MIRROR
+# Input fingers A B B A (xinfb, xinref, xinref, xinfb) on one diffusion, so that xinref's
+# drain on GATE is a single shared column. Mirror fingers S D S D S (xmirror1, xmirror2),
+# placed so that its GATE drain stands straight above xinref's and its MIRROR drain above
+# xinfb's left one. Each ring is widened to hold a dummy beside each outer finger.
+proc add_dummies {dev dummy} {
+    global cell
+    lassign [dict get $dev diff] x1 y1 x2
+    lassign [dict get $dummy diff] dx1 dy1 dx2
+    set offsets {}
+    load [dict get $dev name] -silent
+    foreach x [list [expr {$x1 - 0.31 - ($dx2 - $dx1)}] [expr {$x2 + 0.31}]] {
+        set ox [on_grid [expr {$x - $dx1}]]
+        set oy [on_grid [expr {$y1 - $dy1}]]
+        box values 0 0 0 0
+        flatten -doinplace [getcell [dict get $dummy name] child 0 0 parent ${ox}um ${oy}um]
+        lappend offsets [list $ox $oy]
+    }
+    load $cell -silent
+    return $offsets
+}
+
+proc placed_dummies {dev dummy offsets} {
+    return [lmap offset $offsets {
+        lassign $offset ox oy
+        dict set dummy dx [expr {$ox + [dict get $dev dx]}]
+        dict set dummy dy [expr {$oy + [dict get $dev dy]}]
+        set dummy
+    }]
+}
+
+# The dummies are flattened into their device's cell: as cells of their own, Magic's
+# thick-oxide marker (HVI) of the device and of the dummies disagree.
 set quad [device ${cell}_input $n5 {w 10 l 1 nf 4 guard 1 topc 1 botc 1 set_x_to_guard 2.42}]
 set dummy_in [device ${cell}_dummy_in $n5 {w 10 l 1 nf 1 guard 0 topc 1 botc 1}]
-lassign [dict get $quad diff] qx1 qy1 qx2 qy2
-lassign [dict get $dummy_in diff] dx1 dy1
-set dummy_x [list [expr {$qx1 - 0.31 - 1.58}] [expr {$qx2 + 0.31}]]
-load ${cell}_input -silent
-foreach x $dummy_x {
-    box values 0 0 0 0
-    set instance [getcell ${cell}_dummy_in child 0 0 parent [on_grid [expr {$x - $dx1}]]um [on_grid [expr {$qy1 - $dy1}]]um]
-    flatten -doinplace $instance
-}
-load $cell -silent
+set offsets [add_dummies $quad $dummy_in]
 set quad [put $quad 73.5 $n_base]
-set dummies {}
-foreach x $dummy_x {
-    dict set dummy_in dx [expr {$x - $dx1 + [dict get $quad dx]}]
-    dict set dummy_in dy [expr {$qy1 - $dy1 + [dict get $quad dy]}]
-    lappend dummies $dummy_in
-}
+set dummies_in [placed_dummies $quad $dummy_in $offsets]
+
+set mir [device ${cell}_mirror $p5 {w 10 l 1 nf 4 guard 1 topc 0 botc 1 set_x_to_guard 2.42}]
+set dummy_mir [device ${cell}_dummy_mirror $p5 {w 10 l 1 nf 1 guard 0 topc 0 botc 1}]
+set offsets [add_dummies $mir $dummy_mir]
+lassign [dict get $mir ring] rx1 ry1 rx2 ry2
+set mir [put $mir [expr {[col $quad 2] - [col $mir 3] + $rx1}] [expr {$p_top - ($ry2 - $ry1)}]]
+set dummies_mir [placed_dummies $mir $dummy_mir $offsets]
 
 # RAILS AND WELLS
 rect m1 -1.8 [lindex $vss_rail 0] 219.2 [lindex $vss_rail 1]
 foreach dev [list $tail $quad $toff $ton $weak $latn1 $latn2 $voff $clrn] {leg $dev bottom}
-rect m1 54.5 [lindex $vin_rail 0] 116.5 [lindex $vin_rail 1]
+rect m1 37.5 [lindex $vin_rail 0] 116.5 [lindex $vin_rail 1]
 foreach dev [list $pass $gup $mir $latp1 $latp2 $clrp] {leg $dev top}
 lassign [box_of $pass ring] wx1 wy1
 lassign [box_of $latp2 ring] - - wx2 wy2
@@ -514,13 +532,18 @@ set rail_p [expr {$p_top - 0.145}]
 stretch $tail {1 3 5 7 9 11 13 15 17 0 16} $rail_n
 foreach {dev i} [list $toff 1 $weak 0 $latn1 0 $latn2 0 $voff 0 $clrn 0] {stretch $dev $i $rail_n}
 stretch $pass {0 2 4} $rail_p
-foreach {dev i} [list $gup 1 $mir 1 $mir 3 $latp1 1 $latp2 0 $clrp 1] {stretch $dev $i $rail_p}
+stretch $mir {0 2 4} $rail_p
+foreach {dev i} [list $gup 1 $latp1 1 $latp2 0 $clrp 1] {stretch $dev $i $rail_p}
 
-# Dummies: gate, source and drain on VSS
+# Dummies: gate, source and drain on their rail
 foreach unit {0 8} {pad_to_column $tail $unit [expr {2 * $unit + 1}] top}
-foreach dev $dummies {
+foreach dev $dummies_in {
     lassign [columns $dev] x1 x2
     rect m1 [expr {$x1 - 0.115}] $rail_n [expr {$x2 + 0.115}] [expr {[pad_y $dev top] + 0.115}]
+}
+foreach dev $dummies_mir {
+    lassign [columns $dev] x1 x2
+    rect m1 [expr {$x1 - 0.115}] $rail_p [expr {$x2 + 0.115}] [expr {[pad_y $dev bottom] - 0.115}]
 }
 
 # TAIL AND BIAS
@@ -549,25 +572,26 @@ set y_mirror 181.0                ;# metal 1
 set y_vreg 182.5                  ;# metal 2
 
 # GATE
-# Input pair, mirror, pull-up, pass gates and the nulling resistor, on one metal 1 track
+# Input pair and mirror drains on one metal 2 column, then pull-up, pass gates and the
+# nulling resistor on one metal 1 track
 set y_drain [expr {[diff_edge $quad top] - 1.6}]
+set y_mirror_drain [expr {[diff_edge $mir bottom] + 0.6}]
 via 1 2 [col $quad 2] $y_drain
-vwire m2 [col $quad 2] $y_drain $y_gate
+vwire m2 [col $quad 2] $y_drain $y_mirror_drain
+via 1 2 [col $mir 3] $y_mirror_drain
 via 1 2 [col $quad 2] $y_gate
 hwire m1 [fin $pass 1] [col $quad 2] $y_gate
 gate_bar $pass bottom {0 1 2 3}
 vwire m1 [fin $pass 1] [pad_y $pass bottom] $y_gate 0.23
 vwire m1 [unit_x $null 1] [level $null top 0] $y_gate 0.23
-foreach dev [list $gup $mir] i {0 2} {
-    set y [expr {[diff_edge $dev top] - 2.0}]
-    via 1 2 [col $dev $i] $y
-    vwire m2 [col $dev $i] $y $y_gate
-    via 1 2 [col $dev $i] $y_gate
-}
+set y [expr {[diff_edge $gup top] - 2.0}]
+via 1 2 [col $gup 0] $y
+vwire m2 [col $gup 0] $y $y_gate
+via 1 2 [col $gup 0] $y_gate
 
 # MIRROR
-gate_bar $mir bottom {0 1}
-pad_to_column $mir 0 0 bottom
+gate_bar $mir bottom {0 1 2 3}
+pad_to_column $mir 0 1 bottom
 foreach i {0 4} {
     via 1 2 [col $quad $i] $y_drain
     via 1 2 [col $quad $i] $y_mirror
@@ -577,10 +601,13 @@ via 1 2 [col $quad 0] [pad_y $mir bottom]
 vwire m2 [col $quad 4] $y_drain $y_mirror
 hwire m1 [col $quad 0] [col $quad 4] $y_mirror
 
-# VREF on the inner input gates, FBIN on the outer ones
+# VREF on the inner input gates, FBIN on the outer ones. VREF steps right of the mirror
+# before it rises, so that it does not run along GATE's metal 2 column.
 gate_bar $quad top {1 2}
+set x_vref 85.0
 via 1 3 [fin $quad 1] [pad_y $quad top]
-vwire m3 [fin $quad 1] [pad_y $quad top] $top_edge 0.3
+hwire m3 [fin $quad 1] $x_vref [pad_y $quad top] 0.3
+vwire m3 $x_vref [pad_y $quad top] $top_edge 0.3
 set x_fbin 72.6
 foreach i {0 3} {via 1 2 [fin $quad $i] [pad_y $quad bottom]}
 hwire m2 $x_fbin [fin $quad 3] [pad_y $quad bottom]
@@ -596,13 +623,20 @@ foreach i {1 3} {
 vwire m2 [col $pass 1] [mid $pass] $top_edge
 hwire m2 $x_vreg [col $pass 3] $y_vreg
 vwire m2 $x_vreg $vreg_bus_y $y_vreg 1.0
-via 1 2 [col $hold_v 0] [mid $hold_v]
-hwire m2 $x_vreg [col $hold_v 0] [mid $hold_v]
 foreach {x y} [list [col $voff 1] [mid $voff] 130.5 [expr {$npn_y + 0.795}] \
                    [unit_x $divider 24] [level $divider bottom 0] [unit_x $divider 50] [level $divider bottom 0]] {
     via 1 2 $x $y
     vwire m2 $x $vreg_bus_y $y
 }
+
+# VIN
+# From the rail's left end down a metal 3 strap to xcompv's bottom plate, with a branch
+# to xhold2
+set x_vin 38.0
+foreach y {199.5 200.5} {via 1 3 $x_vin $y}
+vwire m3 $x_vin [expr {$mim_top - 0.5}] 200.5 1.0
+via 1 3 [col $hold_v 0] [mid $hold_v]
+hwire m3 $x_vin [col $hold_v 0] [mid $hold_v]
 
 # HOLD PAIRS
 # Gates, shared source and ring on HOLDV and HOLDG. COMPM and COMPR leave on metal 4
@@ -687,12 +721,12 @@ hwire m4 70.8 $x_fb 200.3 0.5
 
 # PINS
 pin VSS m1 -1.8 [lindex $vss_rail 0] -0.8 [lindex $vss_rail 1]
-pin VIN m1 54.5 [lindex $vin_rail 0] 55.5 [lindex $vin_rail 1]
+pin VIN m1 37.5 [lindex $vin_rail 0] 38.5 [lindex $vin_rail 1]
 pin VDDL m1 118.5 199.2 120.2 $top_edge
 pin VREG m2 [expr {[col $pass 1] - 0.16}] 200.2 [expr {[col $pass 1] + 0.16}] $top_edge
 pin FB m4 70.3 200.0 71.3 $top_edge
 pin FBIN m2 [expr {$x_fbin - 0.16}] 200.2 [expr {$x_fbin + 0.16}] $top_edge
-pin VREF m3 [expr {[fin $quad 1] - 0.15}] 200.2 [expr {[fin $quad 1] + 0.15}] $top_edge
+pin VREF m3 [expr {$x_vref - 0.15}] 200.2 [expr {$x_vref + 0.15}] $top_edge
 pin IBIAS m2 94.84 200.2 95.16 $top_edge
 pin EN m2 121.44 200.2 121.76 $top_edge
 pin CLR m2 122.94 200.2 123.26 $top_edge
