@@ -28,7 +28,7 @@ NMOS tier           hold pairs, nulling resistor, input pair, tail row, latch an
 channel             GATE and MIRROR on metal 1, VREG on metal 2, the latch, enable and
                     bias nets on metal 3 tracks
 PMOS tier           pass device, gate pull-up, mirror, latch PMOS, enable PMOS
-VIN rail            2.0 um of metal 1, x 54.5 to 116.5 um
+VIN rail            2.0 um of metal 1, x 37.5 to 116.5 um
 ==================  ======================================================================
 
 Every 5 V device sits inside a generator's guard ring, inside the thick-oxide marker
@@ -44,7 +44,12 @@ Matching
   devices share a centroid and xinref's drain on GATE is a single column of 2.9 um2,
   as in the schematic. A dummy on VSS stands beside each outer finger inside the same
   ring.
-- Mirror: xmirror1 and xmirror2 side by side, in one orientation, in one ring.
+- Mirror: one diffusion with the fingers S D S D S, xmirror1 on the left and xmirror2 on
+  the right, so the two devices lie side by side in one orientation and each has its
+  drain in a single column of 2.9 um2, as in the schematic. A dummy on VIN stands beside
+  each outer finger inside the same ring. The mirror is placed so that xmirror2's drain
+  (GATE) stands straight above xinref's and xmirror1's drain (MIRROR) above xinfb's left
+  one, and each pair of drains is joined by a single metal 2 column.
 - Tail: the bias diode in the middle of six tail units, with a dummy at each end, all
   identical units of 20 um in one ring, so the mirror ratio holds across the row.
 - Divider: one row of 52 units, a dummy at each end, then the Ra and Rb block, Rc and the
@@ -62,39 +67,47 @@ pairs make one schematic device.
 MIMs
 ----
 
-The Miller MIMs are four columns of two squares. The bottom plates are one metal 3 sheet
-for xcompv (VREG) and one for xcompr (COMPM). The generator brings each bottom plate up to
-a metal 4 stub on one edge, so the units are mirrored such that xcompr's stubs face
+The compensation MIMs are four columns of two squares. The bottom plates are one metal 3
+sheet for xcompv (VIN) and one for xcompr (COMPM). The generator brings each bottom plate
+up to a metal 4 stub on one edge, so the units are mirrored such that xcompr's stubs face
 xcompv's top plates, which are COMPM as well, and join them across the gap. xcompr's two
 columns face each other with plain edges and join across it (COMPR). COMPM and COMPR leave
 on metal 4 for the hold pairs and the nulling resistor above.
 
-The bottom plate of xcompr lies over the reservoir. Its extracted capacitance goes mostly
-to VREG (410 fF, in parallel with xcompv) and to COMPR (327 fF, in parallel with xcompr),
-and 55 fF to VSS.
+VIN reaches xcompv's sheet by a 1 um metal 3 strap at x 38 um, which drops from the left
+end of the VIN rail past the hold pairs and over the VSS rail and the VREG bus. A metal 3
+branch from the strap takes xhold2's VIN end. The VIN rail runs left past the pass device
+to meet the strap.
+
+Both bottom plates lie over the reservoir. In the extracted netlist COMPM has 332 fF to
+VIN (in parallel with xcompv), 327 fF to COMPR (in parallel with xcompr), and 77 fF to
+VREG and 55 fF to VSS from xcompr's sheet. VIN has 82 fF to VREG and 152 fF to VSS,
+against 5 fF and 96 fF in the previous layout. The increase comes from xcompv's sheet.
 
 GATE
 ----
 
-GATE joins xinref's drain, xmirror2's drain, the gate pull-up's drain, the pass gates and
-the nulling resistor on a 21 um metal 1 track in the channel, away from the rails and the
-MIMs. The extracted netlist (``signoff extract``, capacitance only) gives GATE 18.4 fF of
-wiring:
+GATE joins xinref's drain and xmirror2's drain on one metal 2 column, and the gate
+pull-up's drain, the pass gates and the nulling resistor on a 21 um metal 1 track in the
+channel, away from the rails and the MIMs. VREF leaves the input pair on metal 3 to the
+right and rises at x 85 um, so that it does not run along the GATE column. The extracted
+netlist (``signoff extract``, capacitance only) gives GATE 18.35 fF of wiring, against
+18.36 fF for the previous layout (w=4 l=2 mirror) extracted the same way:
 
-===========  ===========
-To           fF
-===========  ===========
-VSS          4.97
-VIN          4.95
-VREG         2.44
-VREF         2.10
-MIRROR       1.69
-TAIL         1.22
-others       0.99
-===========  ===========
+===========  ==========  ===========
+To           Now (fF)    Before (fF)
+===========  ==========  ===========
+VIN          5.28        4.95
+VSS          4.84        4.97
+VREG         2.44        2.44
+MIRROR       2.24        1.69
+VREF         1.33        2.10
+TAIL         1.22        1.22
+others       0.99        0.98
+===========  ==========  ===========
 
-That is about the 20 fF that the whole-circuit runs estimated for GATE (see the note on
-the Miller branch order).
+The wider mirror adds about 0.9 fF toward VIN and MIRROR. Before VREF was moved off the
+GATE column, the new layout gave 1.87 fF to VREF, so the move takes 0.54 fF away.
 
 Ports
 -----
@@ -102,13 +115,13 @@ Ports
 ======  ========  ===================================================================
 Port    Layer     Place (um)
 ======  ========  ===================================================================
-VIN     metal 1   left end of the VIN rail, x 54.5 to 55.5, beside the pass device
+VIN     metal 1   left end of the VIN rail, x 37.5 to 38.5, over the VIN strap
 VSS     metal 1   left end of the VSS rail, x -1.8 to -0.8
 VDDL    metal 1   over the enable PMOS's ring, x 118.5 to 120.2, top edge
 VREG    metal 2   straight above the pass device's drain, top edge
 FB      metal 4   x 70.3 to 71.3, top edge, beside FBIN
 FBIN    metal 2   x 72.6, top edge
-VREF    metal 3   x 78.1, top edge
+VREF    metal 3   x 85.0, top edge
 IBIAS   metal 2   x 95.0, top edge
 EN      metal 2   x 121.6, top edge
 CLR     metal 2   x 123.1, top edge
@@ -131,29 +144,72 @@ Results
 
 - DRC: no violation in the kit's KLayout deck or in Magic's full rules.
 - LVS: 105 devices and 10 ports match, after parallel fingers and series units are merged
-  and the eight dummies dropped.
-- Wiring capacitance: tiq_regulator.wiring_fF = 2102.
+  and the ten dummies dropped.
+- Size: 221.0 x 201.3 um, tiq_regulator.area_um2 = 44484, as before the change.
+- Wiring capacitance: tiq_regulator.wiring_fF = 2187.
 
-The row runs benches/regulator_loop.sp: the regulator alone, with 150 uA drawn from VREG
-by a bench current sink and 2 pF beside it, about twice the bank's own gate and wiring
-capacitance on VREG. The figures are from that run (extracted) and from
-``signoff sim signoff/tiq_regulator.toml regulator_loop --corner C --schematic``:
+The row runs benches/regulator_loop.sp: the regulator alone, with 150 or 300 uA drawn
+from VREG by a bench current sink and 2 pF beside it. The figures are from that run
+(extracted) and from ``signoff sim signoff/tiq_regulator.toml regulator_loop --corner
+tt,ss,ff,sf,fs --at bank_load=150u,300u --schematic``:
 
-======  ==================  ==================  ===========  ===========
-Corner  Extracted PM (deg)  Schematic PM (deg)  Extracted    VREG (V)
-                                                fu (MHz)
-======  ==================  ==================  ===========  ===========
-tt      69.0                73.7                9.88         1.803
-ss      63.3                68.6                12.11        1.886
-ff      76.0                79.4                7.06         1.678
-sf      75.0                78.5                6.62         1.680
-fs      64.1                69.6                13.40        1.885
-======  ==================  ==================  ===========  ===========
+======  ========  ==================  ==================  ===========  ===========
+Corner  Load      Extracted PM (deg)  Schematic PM (deg)  Extracted    VREG (V)
+        (uA)                                              fu (MHz)
+======  ========  ==================  ==================  ===========  ===========
+tt      150       66.1                70.0                9.57         1.801
+tt      300       62.0                66.3                11.69        1.800
+ss      150       60.7                65.2                11.92        1.884
+ss      300       56.1                60.8                14.23        1.883
+ff      150       71.3                74.1                6.97         1.674
+ff      300       68.4                71.7                8.83         1.673
+sf      150       70.7                73.7                6.58         1.675
+sf      300       68.2                71.6                7.96         1.673
+fs      150       62.1                66.5                12.95        1.883
+fs      300       56.8                61.6                15.85        1.883
+======  ========  ==================  ==================  ===========  ===========
 
-The row asks for at least 50 deg. The layout costs 3.4 to 5.5 deg against the schematic.
-This run was not broken down by node. There is no bank here, so the figures leave out the
-comparators' negative conductance near a trip point, which the whole-circuit loop bench
-covers.
+The row asks for at least 50 deg. The layout costs 2.8 to 4.8 deg against the schematic,
+and nearly all of it is GATE's wiring. With the bench deck of ss at 300 uA run again by
+ngspice on edited copies of the extracted netlist, the margin is 56.1 deg as extracted,
+60.3 deg with GATE's wiring capacitance removed, and 60.8 deg with all wiring capacitance
+removed. Each femtofarad on GATE costs about 0.23 deg there. There is no bank here, so
+the figures leave out the comparators' negative conductance near a trip point, which the
+whole-circuit loop bench covers.
+
+The whole circuit's supply rejection row (``signoff sim signoff/tiq_window.toml psrr``,
+every block extracted, against the same run with ``--schematic``) gives:
+
+======  ===================  ===================
+Corner  Extracted (dB)       Schematic (dB)
+======  ===================  ===================
+tt      -46.3                -49.2
+ss      -45.9                -48.4
+ff      -45.5                -48.3
+sf      -45.8                -48.4
+fs      -46.8                -49.5
+======  ===================  ===================
+
+The row asks for at most -40 dB. The worst case is ff with the bank idle, near 1.1 MHz.
+Runs of the ff deck on edited copies of the extracted netlist put most of the 2.8 dB on
+COMPM's 77 fF to VREG and 55 fF to VSS. With both moved to VIN, the worst case becomes
+-47.3 dB. A VIN shield on metal 2 under xcompr's sheet would do that, but it has to leave
+a slot for the reservoir's VREG strap at x 92.7 um, and it adds VIN-to-VREG capacitance,
+which costs the mid-code case near 10 MHz (0.44 dB for 50 fF in the same runs). It is
+not drawn.
+
+Redraw for the VIN-tied branch
+------------------------------
+
+The layout was redrawn when the compensation branch moved from VREG to VIN and the mirror
+was widened:
+
+- xcompv's sheet lost its metal 3 tab to the VREG bus and gained the VIN strap.
+- xhold2's end left the VREG corridor for the strap's metal 3 branch.
+- The mirror, two w=4 l=2 units before, is now the four-finger diffusion with dummies
+  described above, and its drains sit over the input pair's.
+- The VIN pin moved to x 37.5 um with the rail's left end, and the VREF pin to x 85.0 um.
+- The size and area did not change.
 
 Failures met
 ------------
@@ -169,7 +225,8 @@ HVNTM between shared ring legs
 Thick-oxide marker of the input dummies
   With the dummies placed as cells of their own inside the input pair's ring, Magic wrote
   the GDS with six "parent and child disagree on CIF" errors on HVI. The dummies are now
-  flattened into the pair's cell before it is placed.
+  flattened into the pair's cell before it is placed, and the mirror's dummies into the
+  mirror's cell in the same way.
 
 Generator widths
   The generators take w as the width of one finger. The first draw passed total widths
