@@ -100,6 +100,49 @@ the mux from their schematics. The worst is still above 30 mV, so no comparator 
 enlarged. The model's yield draw (note "Records made
 with the model") still uses the first run's sigmas.
 
+Run with the regulator's compensation on VIN
+--------------------------------------------
+
+- Date: 2026-12-25, design of commit a042d48 (compensation branch tied to VIN, mirror of
+  two 10 um fingers a side, every block drawn; design note "Regulator supply rejection").
+- ``make montecarlo JOBS=4``, the same bench, point and seeds, every block extracted.
+- Without mismatch this point gives 42.6 mV.
+
+The worst gap is 31.8 mV (sample 178, between T6 and T7), against 25 mV. VREG now spreads
+by 3.91 mV (1 sigma) instead of 3.10 mV. The wider mirror runs nearer weak inversion, so
+its gm, and with it the share of its threshold mismatch in the OTA's offset, is about
+three times what it was. That spread is common to the thresholds apart from the
+difference of their slopes against VREG (0.12 between T6 and T7), so it adds about
+0.5 mV of sigma to the T6-T7 gap.
+
+=======  =========  =========
+Gap      Mean       Sigma
+=======  =========  =========
+T1-T2    47.3 mV    3.48 mV
+T2-T3    46.8 mV    3.10 mV
+T3-T4    46.3 mV    3.48 mV
+T4-T5    44.9 mV    3.55 mV
+T5-T6    45.2 mV    3.67 mV
+T6-T7    42.9 mV    3.66 mV
+=======  =========  =========
+
+=====  ============  =================  =======================
+T_k    Sigma         dT_k / dVREG       Share of the variance
+=====  ============  =================  =======================
+T1     2.94 mV       0.37               24%
+T2     2.87 mV       0.48               43%
+T3     2.80 mV       0.39               30%
+T4     3.26 mV       0.48               34%
+T5     3.30 mV       0.59               48%
+T6     3.70 mV       0.71               56%
+T7     3.85 mV       0.70               50%
+=====  ============  =================  =======================
+
+The smallest mean gap sits 3.0 sigma above the worst sample and 4.9 sigma above the
+limit. The worst is still above 30 mV, so no comparator was enlarged. The model's yield
+draw, and with it the yield cost of the production guard band, still uses the first run's
+sigmas.
+
 Earlier draw
 ------------
 
