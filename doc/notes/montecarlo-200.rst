@@ -109,8 +109,8 @@ Run with the regulator's compensation on VIN
 - Without mismatch this point gives 42.6 mV.
 
 The worst gap is 31.8 mV (sample 178, between T6 and T7), against 25 mV. VREG now spreads
-by 3.91 mV (1 sigma) instead of 3.10 mV. The wider mirror runs nearer weak inversion, so
-its gm, and with it the share of its threshold mismatch in the OTA's offset, is about
+by 3.91 mV (1 sigma) instead of 3.10 mV. The wider mirror runs nearer weak inversion, so by
+a hand estimate its gm, and with it the share of its threshold mismatch in the OTA's offset, is about
 three times what it was. That spread is common to the thresholds apart from the
 difference of their slopes against VREG (0.12 between T6 and T7), so it adds about
 0.5 mV of sigma to the T6-T7 gap.
