@@ -15,7 +15,9 @@ no reference ladder, no clock and no ladder current.
 
 The bank runs from its own rail, VREG, regulated from VIN against a 1.2 V reference. VREG
 is 1.80 V at 27 C and falls by 1.24 mV/K, which cancels most of the temperature drift of
-the switching points. Level shifters bring the bank's outputs into the VDDL domain, and
+the switching points. The regulator's compensation branch runs from the pass
+device's gate to VIN, so the gate follows VIN above the loop's bandwidth and VREG holds
+through the ripple and line steps of a buck's input. Level shifters bring the bank's outputs into the VDDL domain, and
 a transmission-gate mux hands the bank input to a tester pad. On the tester, tiq_readout
 latches the code on a strobe and shifts it out serially, so that a production procedure
 can measure every threshold through the pad.

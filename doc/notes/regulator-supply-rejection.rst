@@ -83,7 +83,10 @@ A wider mirror lowers its source-gate voltage toward the pass device's and takes
 offset's VIN dependence with it, but its drain capacitance lands on GATE and costs
 margin. d2 draws each mirror device as two fingers on a shared drain, which halves that
 capacitance, and is kept: 0.88 mV of shift and no margin lost against the as-built
-regulator's 62 deg.
+regulator's 62 deg. The wider mirror runs nearer weak inversion, so its share of the
+OTA's offset grows. VREG's spread over 200 mismatch samples at sf and -40 C rose from
+3.10 to 3.91 mV (1 sigma) with every block extracted (note "200-sample mismatch run").
+That spread moves the thresholds together and their gaps very little.
 
 Two more tries were not kept:
 

@@ -1,6 +1,6 @@
 # TIQ window quantizer
 
-A clockless 3-bit window quantizer on SKY130 for the fast loop of a buck controller. It compares SENSE with seven thresholds 60 mV apart (0.72 V to 1.08 V at 27 C) and gives a thermometer code Q1 to Q7 in the 1.62 to 1.98 V logic domain. Each threshold is the switching point of a CMOS inverter (threshold inverter quantization), so there is no reference ladder and no clock. The bank runs from its own regulated rail, VREG, which is set to 1.80 V at 27 C with a slope of -1.24 mV/K. That slope cancels most of the temperature drift of the inverters' switching points. A test mux hands the bank input to a tester pad.
+A clockless 3-bit window quantizer on SKY130 for the fast loop of a buck controller. It compares SENSE with seven thresholds 60 mV apart (0.72 V to 1.08 V at 27 C) and gives a thermometer code Q1 to Q7 in the 1.62 to 1.98 V logic domain. Each threshold is the switching point of a CMOS inverter (threshold inverter quantization), so there is no reference ladder and no clock. The bank runs from its own regulated rail, VREG, which is set to 1.80 V at 27 C with a slope of -1.24 mV/K. That slope cancels most of the temperature drift of the inverters' switching points. The regulator's compensation branch runs from the pass device's gate to VIN, so the gate follows VIN above the loop's bandwidth and the rail holds through a buck's input ripple and line steps. A test mux hands the bank input to a tester pad.
 
 ```
  VIN ──┬─────────────────────────────────────────┐
