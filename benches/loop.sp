@@ -37,17 +37,38 @@ foreach k 1 2 3 4 5 6 7
   end
 end
 
+* SOLVER
+* Set only after the threshold ramp, which keeps its own solver and time steps. Direct
+* Newton fails at almost every point at tt, ss and sf, and gmin stepping starts again
+* from zero, so noopiter goes straight to it.
+option klu noopiter
+
+* Each AC analysis solves its own operating point. keepopinfo keeps it as a plot, and the
+* voltage injection's serves the settling check in place of a separate op.
+option keepopinfo
+
+* SCAN
+* The scan's AC sweeps start at 10 kHz on the grid of the 10 Hz sweep, so they give the
+* same crossings while the loop gain there is above 0 dB, which is checked. The first
+* point, whose curve is drawn, is swept from 10 Hz.
 set pm_heavy = 1000
 set pm_resolved = 1000
 set count = 0
 set resolved_count = 0
+set low = 10
 foreach point $points
   alter vsense dc = $point
+
+  * voltage injection
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 20 $low 1g
+  set voltage_plot = $curplot
 
   * The lowest margin is also kept over the points where every comparator output C_k
   * is within 0.1 V of a rail. At the other points a comparator is mid-transition and
   * feeds VREG back to its own trip point through the bank current.
-  op
+  setplot previous
   set op_plot = $curplot
   set resolved = 1
   foreach k 1 2 3 4 5 6 7
@@ -58,18 +79,16 @@ foreach point $points
     end
   end
   destroy $op_plot
-
-  * voltage injection
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
-  ac dec 20 10 1g
-  set voltage_plot = $curplot
+  setplot $voltage_plot
 
   * current injection
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 20 10 1g
+  ac dec 20 $low 1g
   set current_plot = $curplot
+  setplot previous
+  destroy $curplot
+  setplot $current_plot
 
   let v1 = {$voltage_plot}.v(fbin)
   let i1 = {$voltage_plot}.i(vprobe)
@@ -78,6 +97,11 @@ foreach point $points
   let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
   let gain_db = db(gain)
   let phase = 180 / pi * cph(gain)
+  let gain_low = gain_db[0]
+  if gain_low < 0
+    echo "Error: loop gain below 0 dB at the start of the sweep at sense = $point"
+    set failed = 1
+  end
 
   * Near a trip point the bank loads VREG with a negative conductance, the loop gain
   * starts at -180 deg and rises towards the crossing, and cph may then report the
@@ -107,18 +131,18 @@ foreach point $points
     end
   end
 
-  * Gain and phase are written for the datasheet. loop_heavy.txt is rewritten at each
-  * new lowest heavy-load margin, so it ends with the curve behind pm_heavy_deg.
+  * Gain and phase of the lightest point are written for the datasheet here, those of the
+  * point behind pm_heavy_deg after the scan.
   if $count = 0
     set pm_light = "$&margin"
     set fu_light = "$&unity_mhz"
     wrdata loop_light.txt gain_db phase
+    set low = 10k
   else
     if margin < $pm_heavy
       set pm_heavy = "$&margin"
       set fu_heavy = "$&unity_mhz"
       set sense_heavy = $point
-      wrdata loop_heavy.txt gain_db phase
     end
     if $resolved = 1
       let next = $resolved_count + 1
@@ -135,6 +159,25 @@ foreach point $points
   destroy $voltage_plot
   destroy $current_plot
 end
+
+* HEAVY-LOAD CURVE
+* the point behind pm_heavy_deg again, from 10 Hz
+alter vsense dc = $sense_heavy
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 20 10 1g
+set voltage_plot = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 10 1g
+let v1 = {$voltage_plot}.v(fbin)
+let i1 = {$voltage_plot}.i(vprobe)
+let v2 = v(fbin)
+let i2 = i(vprobe)
+let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+let gain_db = db(gain)
+let phase = 180 / pi * cph(gain)
+wrdata loop_heavy.txt gain_db phase
 
 if $count < 218
   echo "Error: only $count of 218 operating points were run"
