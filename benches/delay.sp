@@ -13,11 +13,17 @@ set num_threads=1
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddl) v(sense_drive) v(xdut.xcore.in) v(xdut.xcore.vreg)
 .include find_thresholds.ctl
 
+* SOLVER
+* Set only after the threshold ramp, which keeps its own solver and time steps.
+option klu
+
 * STEPS
 * Each step ends 20 mV past T_k. The near steps are 100 mV, and the far ones start at 0 V
 * or 1.6 V, the ends of a full-range SENSE swing, as a buck load transient gives. The
 * source edge is 1 ns and times count from its midpoint. Vectors do not outlive their
 * analysis, so the running worst values are kept in variables.
+* Each transient starts from the operating point at the start level, where the circuit
+* is already settled, so the edge comes 5 ns in and 99 ns follow it.
 set ns = _ns
 set mv = _mv
 set delay_max = 0
@@ -46,20 +52,20 @@ foreach k 1 2 3 4 5 6 7
       let start = 1.6
       let stop = threshold - 0.02
     end
-    alter @vsense[pwl] = [ 0 $&start 100n $&start 101n $&stop ]
-    tran 0.05n 200n 0 0.1n
+    alter @vsense[pwl] = [ 0 $&start 5n $&start 6n $&stop ]
+    tran 0.05n 105n 0 0.1n
 
     let threshold = $thresholds[$k]
     let q_edge = v(q$k) - v(vddl) / 2
     let in_edge = v(xdut.xcore.in) - threshold
-    meas tran t_q when q_edge=0 cross=1 from=100n
-    meas tran t_in when in_edge=0 cross=1 from=100n
-    meas tran vreg_before find v(xdut.xcore.vreg) at=100n
-    meas tran vreg_high max v(xdut.xcore.vreg) from=100n
-    meas tran vreg_low min v(xdut.xcore.vreg) from=100n
+    meas tran t_q when q_edge=0 cross=1 from=5n
+    meas tran t_in when in_edge=0 cross=1 from=5n
+    meas tran vreg_before find v(xdut.xcore.vreg) at=5n
+    meas tran vreg_high max v(xdut.xcore.vreg) from=5n
+    meas tran vreg_low min v(xdut.xcore.vreg) from=5n
 
-    let delay_ns = (t_q - 100.5n) * 1e9
-    let in_ns = (t_in - 100.5n) * 1e9
+    let delay_ns = (t_q - 5.5n) * 1e9
+    let in_ns = (t_in - 5.5n) * 1e9
     let vreg_mv = 1000 * max(abs(vreg_high - vreg_before), abs(vreg_low - vreg_before))
     echo "delay_$side$k$ns = $&delay_ns"
     echo "in_$side$k$ns = $&in_ns"
