@@ -13,8 +13,8 @@ SLOPES = (0.1, 0.05)         # mV/ns; the first is the whole-circuit ramp's
 OVERDRIVES = (5, 10, 20, 50)  # mV
 VREG_DELTA_MV = 20.0
 MARGIN_MV = 60.0             # ramp span past T1 and T7
-WINDOW_MV = (500.0, 1300.0)  # the DC sweeps' span
-WIDE_MV = (300.0, 1600.0)    # the span of the sweeps at other temperatures
+WINDOW_MV = (500.0, 1300.0)  # the static sweeps' span
+WIDE_MV = (300.0, 1600.0)    # where a threshold may lie at the other temperatures
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
 

@@ -63,19 +63,20 @@ save v(in_drive) v(vddl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 alter vvreg dc = $vreg_bench
 
 * RAMPS
-* IN_drive ramps from ramp_low to ramp_high and back at each slope, after 2 us at rest.
-* A ramp threshold is the value of in_drive where Q_k crosses VDDL/2. The time step is
-* held to 0.1 mV of ramp, as in the whole-circuit ramp of the model.
+* IN_drive ramps from ramp_low to ramp_high and back at each slope, after 0.2 us at rest
+* from the operating point, as in the whole-circuit ramp of the model. A ramp threshold
+* is the value of in_drive where Q_k crosses VDDL/2. The time step is held to 0.1 mV of
+* ramp.
 set index = 0
 foreach slope $slopes
   let index = $index + 1
   set index = "$&index"
   let rate = $slope * 1e6
-  let t_top = 2u + ($ramp_high - $ramp_low) / rate
+  let t_top = 0.2u + ($ramp_high - $ramp_low) / rate
   let t_back = t_top + 0.2u
   let t_end = t_back + ($ramp_high - $ramp_low) / rate
   let step = 1e-4 / rate
-  alter @vin[pwl] = [ 0 $ramp_low 2u $ramp_low $&t_top $ramp_high $&t_back $ramp_high $&t_end $ramp_low ]
+  alter @vin[pwl] = [ 0 $ramp_low 0.2u $ramp_low $&t_top $ramp_high $&t_back $ramp_high $&t_end $ramp_low ]
   tran $&step $&t_end 0 $&step
   foreach k 1 2 3 4 5 6 7
     let rise_v = -0.001
@@ -92,7 +93,10 @@ end
 
 * DELAY AGAINST OVERDRIVE
 * Each step has a 1 ns edge and ends its overdrive past the static threshold, from 80 mV on
-* the other side. Delay counts from the midpoint of the source edge.
+* the other side. Delay counts from the midpoint of the source edge. The transient starts
+* from the operating point at the start level, so the edge comes 5 ns in. The run stops
+* 60 ns after the edge, over twice the slowest delay (5 mV) at any corner. A step that
+* has not crossed by then leaves t_q at 0, which the runner rejects.
 foreach k 1 2 3 4 5 6 7
   foreach direction 1 -1
     if $direction > 0
@@ -108,12 +112,12 @@ foreach k 1 2 3 4 5 6 7
         let start = $falls[$k] + 0.08
         let stop = $falls[$k] - $overdrive / 1000
       end
-      alter @vin[pwl] = [ 0 $&start 20n $&start 21n $&stop ]
-      tran 0.1n 120n 0 0.2n
+      alter @vin[pwl] = [ 0 $&start 5n $&start 6n $&stop ]
+      tran 0.1n 65n 0 0.2n
       let t_q = 0
       let edge = v(q$k) - v(vddl) / 2
-      meas tran t_q when edge=0 cross=1 from=20n
-      let delay_ns = (t_q - 20.5n) * 1e9
+      meas tran t_q when edge=0 cross=1 from=5n
+      let delay_ns = (t_q - 5.5n) * 1e9
       echo "delay$side$k$under$overdrive$ns = $&delay_ns"
     end
   end

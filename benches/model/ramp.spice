@@ -15,14 +15,15 @@ set fall = _fall
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vddl) v(sense_drive) v(xdut.xcore.vreg)
 
 * RAMP
-* SENSE rests 10 us at ramp_low while the regulator starts, then ramps up and back at
-* the given slope with a time step of 0.1 mV of ramp.
+* SENSE rests 0.2 us at ramp_low, then ramps up and back at the given slope with a time
+* step of 0.1 mV of ramp. EN is high from the start, so the transient begins from the
+* regulator's settled operating point and the rest only lets the time step grow.
 let rate = $slope * 1e6
-let t_top = 10u + ($ramp_high - $ramp_low) / rate
+let t_top = 0.2u + ($ramp_high - $ramp_low) / rate
 let t_back = t_top + 0.2u
 let t_end = t_back + ($ramp_high - $ramp_low) / rate
 let step = 1e-4 / rate
-alter @vsense[pwl] = [ 0 $ramp_low 10u $ramp_low $&t_top $ramp_high $&t_back $ramp_high $&t_end $ramp_low ]
+alter @vsense[pwl] = [ 0 $ramp_low 0.2u $ramp_low $&t_top $ramp_high $&t_back $ramp_high $&t_end $ramp_low ]
 tran $&step $&t_end 0 $&step
 
 * THRESHOLDS

@@ -63,6 +63,18 @@ foreach k 1 2 3 4 5 6 7
   set static_fall = ( $static_fall $&fall_v )
 end
 
+* SWEEP SPANS
+* The later sweeps cover T1 to T7 with 50 mV to spare at the other rails and 150 mV at the
+* other temperatures, over three times the largest shift seen at any corner, on the grid of
+* the first sweeps. A threshold beyond them keeps its -1 mV, which the runner rejects.
+* The ends are kept in variables because each sweep starts a new plot.
+let low = 0.5 + 0.25m * floor(($static_rise[1] - 0.05 - 0.5) / 0.25m)
+let high = 0.5 + 0.25m * ceil(($static_rise[7] + 0.05 - 0.5) / 0.25m)
+set rail_span = ( $&low $&high )
+let low = 0.5 + 0.25m * floor(($static_rise[1] - 0.15 - 0.5) / 0.25m)
+let high = 0.5 + 0.25m * ceil(($static_rise[7] + 0.15 - 0.5) / 0.25m)
+set wide_span = ( $&low $&high )
+
 * RAIL SENSITIVITY
 set plus = _plus
 set minus = _minus
@@ -74,7 +86,7 @@ foreach sign 1 -1
     set side = $minus
   end
   alter vvreg dc = $&rail
-  dc vin 0.5 1.3 0.25m
+  dc vin $rail_span 0.25m
   foreach k 1 2 3 4 5 6 7
     let each_v = -0.001
     let edge = v(c$k) - v(vreg) / 2
@@ -87,15 +99,14 @@ alter vvreg dc = $vreg_bench
 
 * TEMPERATURE SENSITIVITY
 * At each other temperature the rail takes its design value there, so that the rail gain
-* only has to carry the regulator's small departure from it. The sweep is wider because
-* the thresholds move with temperature.
+* only has to carry the regulator's small departure from it.
 set index = 0
 foreach other_temp $temps_other
   let index = $index + 1
   set index = "$&index"
   option temp = $other_temp
   alter vvreg dc = $rails_other[$index]
-  dc vin 0.3 1.6 0.25m
+  dc vin $wide_span 0.25m
   foreach k 1 2 3 4 5 6 7
     let each_v = -0.001
     let edge = v(c$k) - v(vreg) / 2
