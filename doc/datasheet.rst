@@ -145,7 +145,7 @@ Junction temperature   -40 to 125 C            the specified range of every figu
 
 VREG is made inside the IP and stays at or below 1.98 V in every mode (rows vreg_peak
 and step_vreg below). With EN low at VIN 5.5 V the compensation capacitors of the
-regulator see at most 2.75 V (row cap_stress).
+regulator see at most 0.66 V (row cap_stress).
 
 Operating conditions
 --------------------
@@ -170,7 +170,7 @@ Power-up               either supply may come first. With VIN up and VDDL absent
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 8763fd2 (``.ci/run`` on a clean clone,
+The figures below come from the CI run of commit 6ac05f9 (``.ci/run`` on a clean clone,
 2026-12-25), which runs ``signoff run`` on the five configurations in signoff/, and so
 do the other figures of this datasheet unless a design note is named. The table gives
 every row of the specification and every project row, with its limit, the typical figure
@@ -212,7 +212,7 @@ spread of each threshold to about 48 mV over -40 to 125 C.
 .. image:: figures/gap_histogram.png
 
 Smallest adjacent gap of each of 200 mismatch samples at sf, -40 C, the worst point of
-the gap row. The smallest is 33.3 mV (design note "200-sample mismatch run"). Drawn from
+the gap row. The smallest is 31.8 mV (design note "200-sample mismatch run"). Drawn from
 the sigmas of the first 200-sample run, with the regulator and mux from their schematics,
 200,000 parts by the model show no gap below 25 mV (design note "Records made with the
 model").
@@ -238,6 +238,16 @@ SENSE through every threshold, show no instability.
 .. image:: figures/startup.png
 
 VREG over EN low, high and low, at tt.
+
+.. image:: figures/psrr.png
+
+VIN-to-VREG transfer at each corner, the worst at each frequency of the bank idle,
+mid-code and 1 mV below T7 (psrr bench). Below about 30 kHz the loop's gain holds VREG.
+Near 1 MHz, where the loop's gain runs out, the compensation branch still ties the pass
+device's gate to VIN, so VIN reaches VREG at -45.5 dB at worst (ff) in the band of the
+psrr row. The rise at ff and fs below 30 kHz is the OTA's offset following VIN at 5.5 V.
+A 200 mV square ripple at 1 to 3 MHz moved VREG by at most 0.91 mV (row ripple_vreg), and
+a line step from 2.7 to 5.5 V and back in 10 us by at most 1.53 mV (row line_vreg).
 
 Error and noise model
 ---------------------
@@ -326,8 +336,8 @@ outside the limits cannot pass. Each reading of a threshold carries two errors:
 - the half step of its bracket, at most 0.5 mV, with a sign set by where the threshold
   falls in its step,
 - the difference between the pad path and SENSE, which the production row holds within
-  the specification's 2 mV pad agreement at typical (0.691 mV in the CI run of
-  8763fd2). The limit is used, not the figure, because the figure comes from one part at
+  the specification's 2 mV pad agreement at typical (0.76 mV in the CI run of
+  6ac05f9). The limit is used, not the figure, because the figure comes from one part at
   one corner. The figure includes that part's half steps, but another part falls
   elsewhere in its steps, so the half step is added on top.
 
@@ -336,8 +346,9 @@ error of one follow that of the other, so every term of both readings adds. The 
 readings of one hysteresis come from one comparator through the same path at levels a few
 millivolts apart, each held for 2 us, so the pad error is common to both and drops out.
 The hysteresis row, however, reads on a ramp whose lag adds to the part's own hysteresis
-in both directions, while held levels read no lag. That share is bounded by the row's
-worst figure, 0.381 mV, and is added.
+in both directions, while held levels read no lag. Every figure of that row is the lag
+plus a hysteresis of at least zero, so any of them bounds the lag. The worst figure of the
+CI run of 8763fd2, 0.381 mV, is taken and added.
 
 =========================================  ===========  ===========
 Term                                       Gap          Hysteresis
@@ -378,7 +389,7 @@ and routed by the stock flow.
 =============  ================  ============  ==================================================
 Cell           Size              Area          Note
 =============  ================  ============  ==================================================
-tiq_regulator  221.0 x 201.3 um  44484 um2     reservoir under the Miller MIMs, matched input
+tiq_regulator  221.0 x 201.3 um  44484 um2     reservoir under the compensation MIMs, matched input
                                                pair, mirror, tail row and divider row
 tiq_test_mux   32.06 x 17.17 um  550.3 um2     SENSE and PAD gates mirrored around IN
 tiq_bank       49.3 x 20.6 um    1016.8 um2    seven comparators in threshold order, dummies
@@ -400,6 +411,6 @@ Open items
 
 Every row of the specification is built and met, apart from the stretch goal of absolute
 thresholds, and all five sign-off configurations end with SIGNOFF PASS in the run named
-above. The absolute error (stretch) is 99.8 mV at fs, against 30 mV. It gates nothing,
+above. The absolute error (stretch) is 100.8 mV at sf, against 30 mV. It gates nothing,
 and reaching it needs trim or a rail that follows process (design note "Absolute
 thresholds"). It stands in signoff/pending, which CI prints.

@@ -395,8 +395,10 @@ were run with VIN moving in time, which no row did. Its findings are marked E.
      - CPU time (user and system) of each configuration and of the whole CI run printed
        by CI and recorded in the README; the longest benches cut in work with the same
        corners, points, steps and limits
-     - the README's CPU-minutes of the whole-circuit configuration before and after, both
-       measured on one machine; design note on the cost of CI
+     - the README's CPU-minutes, both runs on one machine: the whole-circuit
+       configuration took 100.5 CPU-min before and 90.9 after with the new rows, the
+       whole of CI 109.1 and 99.9 (CI run of 6ac05f9); design note on the CPU cost of the
+       loop, delay and model benches
    * - E2
      - The Miller branch tied GATE to VREG above the loop's zero, so VIN reached VREG at
        -23 dB near 2 MHz (tt) and -21 dB at worst, and 200 mV of square ripple moved
@@ -404,9 +406,10 @@ were run with VIN moving in time, which no row did. Its findings are marked E.
      - serious for the 4-bit quantizer, moderate for the 3-bit one
      - compensation branch tied to VIN, so GATE follows VIN above the loop's bandwidth;
        wider mirror for the DC shift
-     - project rows ``ripple``, ``ripple_vreg``, ``line_step``, ``line_vreg``,
-       ``supply_dc`` and ``psrr`` at every corner; the datasheet's PSRR curve; design
-       note on the regulator's supply rejection
+     - project rows ``ripple``, ``ripple_vreg`` (0.91 mV at worst), ``line_step``,
+       ``line_vreg`` (1.53 mV), ``supply_dc`` (0.88 mV) and ``psrr`` (-45.5 dB) at
+       every corner, every block extracted (CI run of 6ac05f9); the datasheet's PSRR
+       curve; design note on the regulator's supply rejection
    * - E3
      - The production bins compared gaps and hysteresis with the limits directly, so a
        true gap of 24.9 mV read 25.0 mV and passed.
@@ -446,14 +449,17 @@ ran three short decks of its own. Its findings are marked P.
      - struck as the pass device's supply; the chosen rail adds nothing between VIN and
        the pass device
      - headroom table at VIN 2.7 V, -40 C, ss and sf, 300 uA, in the note on supply
-       rejection; ``pm_heavy_alone`` at 150 and 300 uA at every corner
+       rejection; ``pm_heavy_alone`` at 150 and 300 uA at every corner (56.2 deg at ss
+       and 300 uA, extracted)
    * - P2
      - A square ripple is worst at the lowest switching frequency, and the worst
        rejection lies at crossings outside the five corners.
      - serious
      - ripple at 1, 2 and 3 MHz; ripple and psrr at fs, 125 C, 5.5 V and sf, -40 C,
        2.7 V in the recorded crossings run
-     - row ``ripple``; ``make crossings``, recorded in the note on crossings
+     - row ``ripple``; ``make crossings`` with every block extracted, recorded in the
+       note on crossings (-46.1 dB and 0.90 mV at fs, 125 C; -46.7 dB and 0.87 mV at
+       sf, -40 C)
    * - P3
      - A flat -36 dB turns each 200 mV edge into a 3.2 mV rail step, beyond the ripple
        budget.

@@ -386,7 +386,7 @@ def draw_psrr(pyplot, envelopes, worst, limit, source, spec, out):
     for colour, (corner, (frequency, transfer)) in zip(colours, envelopes.items()):
         axis.semilogx(frequency, transfer, color=colour,
                       label=f"{corner}, worst {worst[corner]:.1f} dB in the band")
-    axis.plot(PSRR_BAND, [limit, limit], color="tab:red", linewidth=1.5, label=f"limit {limit:g} dB")
+    axis.plot(PSRR_BAND, [limit, limit], color="black", linewidth=1.5, label=f"limit {limit:g} dB, 1 kHz to 10 MHz")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("VREG / VIN (dB)")
     axis.set_title("VIN-to-VREG transfer at each corner, worst of bank idle, mid-code\n"

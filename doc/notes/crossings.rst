@@ -18,6 +18,55 @@ ff_cold             ff       -40 C   5.5 V  1.98 V  low                   fast a
                                                                           bank current
 ==================  =======  ======  =====  ======  ====================  ======================
 
+Run with the regulator's compensation on VIN
+--------------------------------------------
+
+- Date: 2026-12-25, design of commit 6ac05f9 (compensation branch tied to VIN, wider
+  mirror; design note "Regulator supply rejection"), with the loop, delay and model
+  benches of that commit.
+- ``make crossings JOBS=8``: ``signoff sim benches/crossings.toml thresholds hysteresis
+  delay startup loop mux psrr ripple line_step``, every block extracted.
+
+Every figure met its limit at every crossing, and no output made an extra transition.
+
+==================  ========  ===========  =========  ========  ========  =========  ========  =========
+Crossing            Gap       Hysteresis   Delay      PM light  PM heavy  Settling   VREG max  Mux R_on
+                    (mV)      (mV)         (ns)       (deg)     (deg)     (us)       (V)       (ohm)
+==================  ========  ===========  =========  ========  ========  =========  ========  =========
+ss_cold             43.8      0.38         12.76      73.0      60.2      0.48       1.883     508
+ff_hot_low_vin      71.6      0.25         11.60      74.4      67.2      0.40       1.676     402
+sf_cold             42.6      0.35         11.16      72.9      59.0      0.47       1.883     258
+fs_hot              73.6      0.20         11.19      75.4      69.6      0.38       1.677     114
+ss_low_passives     43.7      0.39         12.77      72.6      59.2      0.40       1.885     508
+ff_high_passives    71.8      0.23         10.65      76.8      66.3      0.48       1.679     106
+ff_cold             57.8      0.24         8.71       73.0      57.6      0.37       1.882     64
+==================  ========  ===========  =========  ========  ========  =========  ========  =========
+
+The supply-rejection benches at the same crossings, with the limits of their rows:
+
+==================  ==========  ===============  ===============  ===============
+Crossing            PSRR        Ripple: code     Line step: code  Largest MIM
+                    (dB)        changes, VREG    changes, VREG    voltage (V)
+                                (mV)             (mV)
+==================  ==========  ===============  ===============  ===============
+ss_cold             -47.3       0, 0.81          0, 0.66          0.67
+ff_hot_low_vin      -45.2       0, 1.04          0, 1.56          0.50
+sf_cold             -46.7       0, 0.87          0, 0.64          0.69
+fs_hot              -46.1       0, 0.90          0, 1.61          0.45
+ss_low_passives     -47.0       0, 0.75          0, 0.65          0.72
+ff_high_passives    -44.1       0, 1.04          0, 1.58          0.46
+ff_cold             -48.0       0, 0.89          0, 0.81          0.60
+limit               -40         0, 2.4           0, 3.3           5.0
+==================  ==========  ===============  ===============  ===============
+
+At fs_hot and sf_cold, where the Miller-compensated rail rejected VIN worst, the transfer
+is now -46.1 and -46.7 dB. The heavy-load margin is lowest at ff_cold, 57.6 deg, against
+60.8 deg before the change and 58.9 deg at fs in the CI run of the same commit. The VREG
+excursions of the delay steps were 5.2 to 12.5 mV. The loop bench at ff_cold took about
+9 minutes on one core, where the sign-off corners take at most 1.4: at ff and -40 C the
+dynamic gmin stepping of many operating points fails and the slower fallbacks find them.
+That is over the 5 CPU-minutes that a CI run may take, but the crossing is outside CI.
+
 Run with every block extracted
 -----------------------------
 
