@@ -137,3 +137,27 @@ tail unit  Vds 0.156, Vdsat    Vds 0.235, Vdsat
 
 The loop's DC gain there is 65.5 dB (ss) and 64.6 dB (sf), and the margin 60.8 and
 63.6 deg.
+
+Result with every block extracted
+---------------------------------
+
+The CI run of commit 6ac05f9 (every block extracted, the regulator drawn as kept) gave
+these worst figures over the five corners:
+
+===============  ===========  ============  ==========================================
+Row              Limit        Worst         Where
+===============  ===========  ============  ==========================================
+psrr             -40 dB       -45.5 dB      ff (schematic: -48.1 dB)
+ripple           0            0             every corner
+ripple_vreg      2.4 mV       0.91 mV       fs
+line_step        0            0             every corner
+line_vreg        3.3 mV       1.53 mV       ff
+supply_dc        1.2 mV       0.88 mV       ff
+pm_heavy         50 deg       58.9 deg      fs (61.6 deg before the change)
+pm_light         50 deg       72.7 deg      ss
+===============  ===========  ============  ==========================================
+
+The layout costs about 3 dB of rejection against the schematic. The bottom plate of the
+GATE-side MIM (COMPM) lies over the reservoir and couples some 77 fF to VREG (design note
+"Regulator layout"). The heavy-load margin is 1.1 deg under the 60 deg that the plan
+aimed at, and 8.9 deg over the limit.
