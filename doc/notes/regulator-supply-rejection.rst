@@ -147,7 +147,7 @@ these worst figures over the five corners:
 ===============  ===========  ============  ==========================================
 Row              Limit        Worst         Where
 ===============  ===========  ============  ==========================================
-psrr             -40 dB       -45.5 dB      ff (schematic: -48.1 dB)
+psrr             -40 dB       -45.5 dB      ff (try d on the schematic: -48.1 dB)
 ripple           0            0             every corner
 ripple_vreg      2.4 mV       0.91 mV       fs
 line_step        0            0             every corner
