@@ -90,13 +90,7 @@ foreach point $points
   destroy $curplot
   setplot $current_plot
 
-  let v1 = {$voltage_plot}.v(fbin)
-  let i1 = {$voltage_plot}.i(vprobe)
-  let v2 = v(fbin)
-  let i2 = i(vprobe)
-  let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-  let gain_db = db(gain)
-  let phase = 180 / pi * cph(gain)
+  .include tian_gain.ctl
   let gain_low = gain_db[0]
   if gain_low < 0
     echo "Error: loop gain below 0 dB at the start of the sweep at sense = $point"
@@ -170,13 +164,7 @@ set voltage_plot = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 10 1g
-let v1 = {$voltage_plot}.v(fbin)
-let i1 = {$voltage_plot}.i(vprobe)
-let v2 = v(fbin)
-let i2 = i(vprobe)
-let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let gain_db = db(gain)
-let phase = 180 / pi * cph(gain)
+.include tian_gain.ctl
 wrdata loop_heavy.txt gain_db phase
 
 if $count < 218

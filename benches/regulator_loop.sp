@@ -64,13 +64,7 @@ alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 10 1g
 
-let v1 = {$voltage_plot}.v(fbin)
-let i1 = {$voltage_plot}.i(vprobe)
-let v2 = v(fbin)
-let i2 = i(vprobe)
-let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let gain_db = db(gain)
-let phase = 180 / pi * cph(gain)
+.include tian_gain.ctl
 
 * MARGIN
 * Both the first and the last falling crossing of 0 dB are taken, and the lower margin
