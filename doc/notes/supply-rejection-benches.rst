@@ -1,0 +1,25 @@
+Supply-rejection benches
+========================
+
+The psrr, ripple and line_step benches move VIN, which the shared fixture held as a plain
+DC source. Two bench faults were met while they were written, both at tt on the
+schematic.
+
+VIN's PWL and the supply bench
+------------------------------
+
+The fixture's VIN source got an idle AC magnitude and a PWL, so that the new benches can
+alter them. A transient takes a source's value from its PWL once it has one, so the
+supply bench's ``alter vvin dc = 2.7`` would no longer have reached its threshold ramps.
+The supply bench now sets the PWL beside the DC value at each VIN, and its figures are
+those of the run before the change (1.17 mV at ff on the as-built regulator).
+
+List index with an underscore
+-----------------------------
+
+The first ripple bench read its held level as ``$thresholds[$held_index]`` and failed with
+"held: no such variable" and "thresholds: illegal index", so every held level was 0 V and
+the bench counted 156 code changes that were not there. ngspice ends a variable's name at
+an underscore inside a list index. The loop variables are now ``comparator`` and
+``side``, and held_code.ctl also counts a wrong code at the start of a run as a change,
+so a held level on the wrong side of its threshold cannot pass as a quiet code.
