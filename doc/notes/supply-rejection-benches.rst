@@ -18,8 +18,8 @@ List index with an underscore
 -----------------------------
 
 The first ripple bench read its held level as ``$thresholds[$held_index]`` and failed with
-"held: no such variable" and "thresholds: illegal index", so every held level was 0 V and
-the bench counted 156 code changes that were not there. ngspice ends a variable's name at
-an underscore inside a list index. The loop variables are now ``comparator`` and
-``side``, and held_code.ctl also counts a wrong code at the start of a run as a change,
-so a held level on the wrong side of its threshold cannot pass as a quiet code.
+"held: no such variable" and "thresholds: illegal index", so the held levels were not
+those of the thresholds. ngspice ends a variable's name at an underscore inside a list
+index. The check that held_code.ctl makes on the code at the start of each run caught it
+("0 outputs high at the start where 7 are expected"), and the run was voided. The loop
+variables are now ``comparator`` and ``side``.
