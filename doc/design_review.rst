@@ -397,8 +397,10 @@ were run with VIN moving in time, which no row did. Its findings are marked E.
        corners, points, steps and limits
      - the README's CPU-minutes, both runs on one machine: the whole-circuit
        configuration took 100.5 CPU-min before and 90.9 after with the new rows, the
-       whole of CI 109.1 and 99.9 (CI run of 6ac05f9); design note on the CPU cost of the
-       loop, delay and model benches
+       whole of CI 109.1 and 99.9 (CI run of 6ac05f9). Run for run the machine varies by
+       some 10%, so the two designs' whole-circuit configurations were also run side by
+       side on four cores each: 124.7 against 105.9 CPU-min. Design note on the CPU cost
+       of the loop, delay and model benches
    * - E2
      - The Miller branch tied GATE to VREG above the loop's zero, so VIN reached VREG at
        -23 dB near 2 MHz (tt) and -21 dB at worst, and 200 mV of square ripple moved

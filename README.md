@@ -134,21 +134,29 @@ layout`) and then runs `signoff run` on each configuration in `signoff/`. CI pri
 CPU time (user plus system, simulations included) of each configuration and of `make
 test`, beside the wall time. Runs on different machines are compared in CPU-minutes.
 
-The two runs below were made on one machine with 8 cores, each `.ci/run` on a clean clone
-with an empty HOME. The first is the landed design before the supply-rejection work, the
-second the CI run of commit 6ac05f9 with the supply-rejection rows and their benches
+The runs below were made on one machine with 8 cores, each `.ci/run` on a clean clone
+with an empty HOME. The first is the landed design before the supply-rejection work. The
+second is the CI run of commit 6ac05f9 with the supply-rejection rows and their benches
 added and the loop, delay and model benches cut in work (design note "CPU cost of the
-loop, delay and model benches").
+loop, delay and model benches"). The third is the CI run of commit 41343f5, the same
+circuit and benches with the loop-gain arithmetic in one include.
 
-| Run | Commit 939edf4 | Commit 6ac05f9 |
-|---|---|---|
-| signoff/tiq_window.toml | 100.5 CPU-min | 90.9 CPU-min |
-| signoff/tiq_bank.toml | 7.6 CPU-min | 7.7 CPU-min |
-| signoff/tiq_regulator.toml | 0.4 CPU-min | 0.5 CPU-min |
-| signoff/tiq_shifter.toml | 0.3 CPU-min | 0.3 CPU-min |
-| signoff/tiq_test_mux.toml | 0.2 CPU-min | 0.2 CPU-min |
-| whole `.ci/run` | 109.1 CPU-min | 99.9 CPU-min |
-| whole `.ci/run`, wall time | 21.4 min, on 6 of the cores after its first 5 minutes, so it does not compare | 16.4 min |
+| Run | Commit 939edf4 | Commit 6ac05f9 | Commit 41343f5 |
+|---|---|---|---|
+| signoff/tiq_window.toml | 100.5 CPU-min | 90.9 CPU-min | 101.1 CPU-min |
+| signoff/tiq_bank.toml | 7.6 CPU-min | 7.7 CPU-min | 8.3 CPU-min |
+| signoff/tiq_regulator.toml | 0.4 CPU-min | 0.5 CPU-min | 0.5 CPU-min |
+| signoff/tiq_shifter.toml | 0.3 CPU-min | 0.3 CPU-min | 0.3 CPU-min |
+| signoff/tiq_test_mux.toml | 0.2 CPU-min | 0.2 CPU-min | 0.2 CPU-min |
+| whole `.ci/run` | 109.1 CPU-min | 99.9 CPU-min | 110.7 CPU-min |
+| whole `.ci/run`, wall time | 21.4 min, on 6 of the cores after its first 5 minutes, so it does not compare | 16.4 min | 18.3 min |
+
+The same machine gives runs that differ by some 10% in CPU time: tiq_bank.toml, which did
+not change, took 8% more in the third run than in the first two. The whole-circuit
+configuration was therefore also run for commits 939edf4 and 41343f5 at the same time,
+each `signoff run signoff/tiq_window.toml` on four of the cores, so that both saw the
+same load. The landed design took 124.7 CPU-min and commit 41343f5 took 105.9 CPU-min,
+15% less with the new rows included.
 
 The longest single simulation of the CI run of 6ac05f9 is the production bench's tester
 run at tt (3.3 minutes), then the loop bench at ss (1.4 minutes) and the delay bench at ss
