@@ -1,16 +1,22 @@
 // Test-mode readout of the quantizer code; the tester gives at least two clk edges after the pad and Q settle before the strobe's load edge.
-module tiq_readout (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       strobe,  // synchronous to clk
-  input  logic [6:0] code,    // Q7..Q1, asynchronous
-  output logic       sdo,
-  output logic       bubble
+module tiq_readout #(
+  parameter int WIDTH = 7             // comparators, 7 or 15
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             strobe,  // synchronous to clk
+  input  logic [WIDTH-1:0] code,    // Q7..Q1 or Q15..Q1, asynchronous
+  output logic             sdo,
+  output logic             bubble
 );
 
-  logic [6:0] code_meta, code_sync;
-  logic [6:0] shift;
-  logic       thermometer;
+  if (WIDTH != 7 && WIDTH != 15) begin : width_check
+    $error("tiq_readout: WIDTH must be 7 or 15");
+  end
+
+  logic [WIDTH-1:0] code_meta, code_sync;
+  logic [WIDTH-1:0] shift;
+  logic             thermometer;
 
   // SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -30,14 +36,14 @@ module tiq_readout (
     else if (strobe)
       shift <= code_sync;
     else
-      shift <= {shift[5:0], 1'b0};
+      shift <= {shift[WIDTH-2:0], 1'b0};
   end
 
-  assign sdo = shift[6];
+  assign sdo = shift[WIDTH-1];
 
   // BUBBLE FLAG
   // A thermometer code plus one is a power of two.
-  assign thermometer = ((code_sync & (code_sync + 7'd1)) == 7'd0);
+  assign thermometer = ((code_sync & (code_sync + 1'b1)) == '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

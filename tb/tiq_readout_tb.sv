@@ -1,6 +1,7 @@
 // Self-checking testbench of the readout, driven the way the tester reads a code.
 module tiq_readout_tb;
 
+  parameter  int WIDTH     = 7;    // comparators, 7 or 15
   localparam int SEED      = 1729;
   localparam int READINGS  = 600;
   localparam int HALF      = 5;    // half clock period
@@ -9,10 +10,10 @@ module tiq_readout_tb;
   logic       clk    = 1'b0;
   logic       rst_n  = 1'b0;
   logic       strobe = 1'b0;
-  logic [6:0] code   = '0;
+  logic [WIDTH-1:0] code = '0;
   wire        sdo, bubble;
 
-  tiq_readout dut (
+  tiq_readout #(.WIDTH(WIDTH)) dut (
     .clk    (clk),
     .rst_n  (rst_n),
     .strobe (strobe),
@@ -22,14 +23,14 @@ module tiq_readout_tb;
   );
 
   // REFERENCE MODEL
-  logic [6:0] model_meta, model_sync, model_loaded;
-  logic       model_bubble;
-  int         model_shifts;                // edges since the load, 7 when no reading is open
+  logic [WIDTH-1:0] model_meta, model_sync, model_loaded;
+  logic             model_bubble;
+  int               model_shifts;          // edges since the load, WIDTH when no reading is open
 
-  function automatic bit is_thermometer(input logic [6:0] value);
+  function automatic bit is_thermometer(input logic [WIDTH-1:0] value);
     bit seen_zero;
     seen_zero = 1'b0;
-    for (int i = 0; i < 7; i++) begin
+    for (int i = 0; i < WIDTH; i++) begin
       if (value[i] !== 1'b1)
         seen_zero = 1'b1;
       else if (seen_zero)
@@ -43,18 +44,18 @@ module tiq_readout_tb;
     model_sync   = '0;
     model_loaded = '0;
     model_bubble = 1'b0;
-    model_shifts = 7;
+    model_shifts = WIDTH;
   endfunction
 
   // Takes the inputs as they stood just before the rising edge. The load sees the second
   // flop's old value, so a code that changed one edge before the strobe is not loaded.
-  function automatic void model_edge(input logic [6:0] value, input bit load);
+  function automatic void model_edge(input logic [WIDTH-1:0] value, input bit load);
     if (load) begin
       model_loaded = model_sync;
       model_shifts = 0;
       if (!is_thermometer(model_sync))
         model_bubble = 1'b1;
-    end else if (model_shifts < 7) begin
+    end else if (model_shifts < WIDTH) begin
       model_shifts++;
     end
     model_sync = model_meta;
@@ -81,12 +82,12 @@ module tiq_readout_tb;
     if (!rst_n) begin
       if (sdo !== 1'b0)
         mismatch($sformatf("sdo %b during reset", sdo));
-    end else if (model_shifts <= 6) begin
-      expected = model_loaded[6 - model_shifts];
+    end else if (model_shifts < WIDTH) begin
+      expected = model_loaded[WIDTH - 1 - model_shifts];
       bit_checks++;
       if (sdo !== expected)
         mismatch($sformatf("Q%0d read as %b, expected %b (loaded %b)",
-                           7 - model_shifts, sdo, expected, model_loaded));
+                           WIDTH - model_shifts, sdo, expected, model_loaded));
     end
   endfunction
 
@@ -109,7 +110,7 @@ module tiq_readout_tb;
     #2 rst_n = 1'b0;
     model_reset();
     #1 check_outputs();
-    code = 7'b0101010;
+    code = WIDTH'(16'h2aaa);    // alternating bits
     clock_edge(1'b0);
     clock_edge(1'b1);
     clock_edge(1'b0);
@@ -117,24 +118,24 @@ module tiq_readout_tb;
     #1 check_outputs();
   endtask
 
-  function automatic logic [6:0] thermometer_code(input int level);
-    return 7'((1 << level) - 1);
+  function automatic logic [WIDTH-1:0] thermometer_code(input int level);
+    return WIDTH'((1 << level) - 1);
   endfunction
 
   // One in four codes has a bubble, half of them a single flipped bit.
-  function automatic logic [6:0] random_code();
-    logic [6:0] value;
+  function automatic logic [WIDTH-1:0] random_code();
+    logic [WIDTH-1:0] value;
     int draw;
     draw = $dist_uniform(seed, 0, 7);
     if (draw == 0) begin
-      do value = 7'($dist_uniform(seed, 0, 127)); while (is_thermometer(value));
+      do value = WIDTH'($dist_uniform(seed, 0, (1 << WIDTH) - 1)); while (is_thermometer(value));
     end else if (draw == 1) begin
-      value = thermometer_code($dist_uniform(seed, 0, 7));
-      value[$dist_uniform(seed, 0, 6)] ^= 1'b1;
+      value = thermometer_code($dist_uniform(seed, 0, WIDTH));
+      value[$dist_uniform(seed, 0, WIDTH - 1)] ^= 1'b1;
       if (is_thermometer(value))
-        value = 7'b1011111;
+        value = ~(WIDTH'(1) << (WIDTH - 2));
     end else begin
-      value = thermometer_code($dist_uniform(seed, 0, 7));
+      value = thermometer_code($dist_uniform(seed, 0, WIDTH));
     end
     return value;
   endfunction
@@ -144,8 +145,8 @@ module tiq_readout_tb;
 
   // A tester reading, with an optional late code change and an optional reset during the shift.
   // late_edges is the number of edges between the late change and the load edge.
-  task automatic read_code(input logic [6:0] value, input int settle_edges,
-                           input bit late, input logic [6:0] late_value, input int late_edges,
+  task automatic read_code(input logic [WIDTH-1:0] value, input int settle_edges,
+                           input bit late, input logic [WIDTH-1:0] late_value, input int late_edges,
                            input int reset_after);
     bit flagged;
 
@@ -172,7 +173,7 @@ module tiq_readout_tb;
     else
       clean_loads++;
 
-    for (int shift = 1; shift <= 6; shift++) begin
+    for (int shift = 1; shift < WIDTH; shift++) begin
       if (reset_after == shift - 1) begin
         reset_pulse();
         mid_resets++;
@@ -185,23 +186,23 @@ module tiq_readout_tb;
 
   initial begin
     int draw, count;
-    logic [6:0] value, late_value;
+    logic [WIDTH-1:0] value, late_value;
 
     // MODEL SELF-TEST
     count = 0;
-    for (int i = 0; i < 128; i++)
-      count += is_thermometer(7'(i));
-    if (count != 8)
-      mismatch($sformatf("reference model finds %0d thermometer codes, not 8", count));
+    for (int i = 0; i < 2 ** WIDTH; i++)
+      count += is_thermometer(WIDTH'(i));
+    if (count != WIDTH + 1)
+      mismatch($sformatf("reference model finds %0d thermometer codes, not %0d", count, WIDTH + 1));
 
     model_reset();
     #20 rst_n = 1'b1;
 
     // EVERY CODE FROM RESET
-    for (int i = 0; i < 128; i++) begin
+    for (int i = 0; i < 2 ** WIDTH; i++) begin
       reset_pulse();
-      read_code(7'(i), 2, 1'b0, '0, 0, -1);
-      read_code(thermometer_code(i % 8), 2, 1'b0, '0, 0, -1);
+      read_code(WIDTH'(i), 2, 1'b0, '0, 0, -1);
+      read_code(thermometer_code(i % (WIDTH + 1)), 2, 1'b0, '0, 0, -1);
     end
 
     // RANDOM READINGS
@@ -213,7 +214,7 @@ module tiq_readout_tb;
         read_code(value, $dist_uniform(seed, 2, 4), 1'b1, late_value,
                   $dist_uniform(seed, 0, 1), -1);
       end else if (draw < 24) begin
-        read_code(value, $dist_uniform(seed, 2, 4), 1'b0, '0, 0, $dist_uniform(seed, 0, 5));
+        read_code(value, $dist_uniform(seed, 2, 4), 1'b0, '0, 0, $dist_uniform(seed, 0, WIDTH - 2));
       end else begin
         read_code(value, $dist_uniform(seed, 2, 4), 1'b0, '0, 0, -1);
       end
@@ -225,7 +226,7 @@ module tiq_readout_tb;
              reading + 1, bit_checks, bubble_loads, clean_loads, flagged_clean_loads);
     $display("late changes %0d, loads of a stale code %0d, resets during a shift %0d",
              late_readings, stale_loads, mid_resets);
-    if (bit_checks < 7 * 800 || bubble_loads < 100 || clean_loads < 60 || flagged_clean_loads < 100
+    if (bit_checks < WIDTH * 800 || bubble_loads < 100 || clean_loads < 60 || flagged_clean_loads < 100
         || late_readings < 60 || stale_loads < 60 || mid_resets < 10)
       $fatal(1, "coverage short of the bench's minimum");
 
