@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow production model model-drift yield waveform plots characteristics
+.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow trim trim-flow production model model-drift yield waveform plots characteristics
 JOBS ?= 4
 
 all: thresholds
@@ -38,6 +38,19 @@ readout:
 
 flow:
 	$(PYTHON) flow/flow.py
+
+# TRIM REGISTER OF THE 4-BIT QUANTIZER
+# Icarus benches of the register and of the readout at 15 bits, a synthesis check, and the
+# stock flow under build/flow-trim
+trim:
+	sh tb/run.sh trim
+	sh tb/run.sh trim_reset
+	sh tb/run.sh readout15
+	yosys -q -p 'read_slang rtl/tiq_trim.sv; synth -top tiq_trim; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_*'
+	yosys -q -p 'read_slang rtl/tiq_readout.sv -G WIDTH=15; synth -top tiq_readout; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_*'
+
+trim-flow:
+	$(PYTHON) flow/flow.py trim
 
 # PRODUCTION PROCEDURE AND MODEL AT ONE CORNER
 CORNER ?= tt
