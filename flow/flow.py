@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import os
 import re
@@ -8,11 +9,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
-SDC = ROOT / "flow" / "constraint.sdc"
 SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
 CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Design configuration, its SDC and the default output folder
+DESIGNS = {
+    "readout": ("config.mk", "constraint.sdc", "flow"),
+    "trim": ("trim.mk", "trim.sdc", "flow-trim"),
+}
 
 
 class FlowError(Exception):
@@ -95,17 +100,20 @@ def read_text(path):
         raise FlowError(f"cannot read {path}: {error.strerror}") from None
 
 
-def main():
+def main(design):
+    config, sdc, folder = DESIGNS[design]
+    config = ROOT / "flow" / config
+    sdc = ROOT / "flow" / sdc
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
-    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / folder).resolve()
     work = out / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
     make = ["make", "--no-print-directory", "-C", flow_home,
-            f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2"]
+            f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", "NUM_CORES=2"]
     names = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR"] + [f"{c.upper()}_LIB_FILES" for c in CORNERS]
     run(make + ["-s"] + [f"print-{name}" for name in names], out / "variables.log")
     variables = read_variables(read_text(out / "variables.log"), names)
@@ -121,8 +129,8 @@ def main():
         liberty = variables[f"{corner.upper()}_LIB_FILES"].split()
         if len(liberty) != 1:
             raise FlowError(f"expected one Liberty file at the {corner} corner, got {liberty}")
-        env = dict(os.environ, READOUT_LIB=liberty[0], READOUT_SDC=str(SDC),
-                   READOUT_ODB=str(results / "6_final.odb"), READOUT_SPEF=str(results / "6_final.spef"))
+        env = dict(os.environ, TIMING_LIB=liberty[0], TIMING_SDC=str(sdc),
+                   TIMING_ODB=str(results / "6_final.odb"), TIMING_SPEF=str(results / "6_final.spef"))
         log = out / f"slack_{corner}.log"
         run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SLACK_SCRIPT)], log, env)
         figures[corner] = slacks(read_text(log))
@@ -134,7 +142,10 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Stock flow of one of the project's logic blocks, with its routing and slack figures")
+    parser.add_argument("design", nargs="?", default="readout", choices=sorted(DESIGNS))
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.design)
     except FlowError as error:
         sys.exit(f"flow: {error}")

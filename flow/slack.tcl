@@ -1,12 +1,12 @@
 # One corner per session, so that clock latencies at the ports are not mixed between corners.
-read_liberty $::env(READOUT_LIB)
-read_db $::env(READOUT_ODB)
+read_liberty $::env(TIMING_LIB)
+read_db $::env(TIMING_ODB)
 
 # The SDC's set_load is timed wrongly until the SPEF is read again, so it is read on both sides.
 set ::clock_tree_built 1
-read_spef $::env(READOUT_SPEF)
-source $::env(READOUT_SDC)
-read_spef $::env(READOUT_SPEF)
+read_spef $::env(TIMING_SPEF)
+source $::env(TIMING_SDC)
+read_spef $::env(TIMING_SPEF)
 set_propagated_clock [all_clocks]
 
 # PARASITICS

@@ -134,3 +134,11 @@ def test_driver_fails_on_missing_flow(tmp_path):
     assert result.returncode != 0
     assert "make failed" in result.stderr
     assert result.stdout == ""
+
+
+def test_driver_refuses_unknown_design(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "flow.py"), "tiq_bank"],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "invalid choice" in result.stderr
+    assert result.stdout == ""
