@@ -30,8 +30,10 @@ CURRENT = 15e-6                # inverter 1 at its switching point
 VREG = 1.8
 VDDL = 1.8
 MIN_W = 0.42
-STACK_MIN_L = 0.3              # shortest piece of an NMOS stack
-SPLIT = 3                      # comparators from here up trim an NMOS stack; below, PMOS segments
+STACK_MIN_L = 0.3              # shortest piece of an NMOS stack but the last, which may be 0.15 um
+REST_MIN_L = 0.5               # the piece left when every stack piece is shorted
+STACKED = 4                    # unary steps made by shorting stack pieces; the rest are parallel
+SPLIT = 5                      # comparators from here up trim an NMOS stack; below, PMOS segments
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -81,12 +83,12 @@ def comparator(k, c, inp, out, trim, vreg="VREG", vss="VSS", node=lambda n: n):
     rows = []
     binary_type = c["binary"]
     # BINARY SEGMENTS, parallel, on the device whose total they do not change
-    # Every bit is built of one unit gate: four in series, two in series, one, two in parallel.
+    # Every bit is built of one unit gate: eight, four and two in series, and one.
     model = PFET if binary_type == "p" else NFET
     rail = vreg if binary_type == "p" else vss
     for i in range(BINARY):
         seg = node(f"b{i}_{k}")
-        count, width = [(4, 1), (2, 1), (1, 1), (1, 2)][i]
+        count, width = [(8, 1), (4, 1), (2, 1), (1, 1)][i]
         rows += chain(f"x{binary_type}b{i}_{k}", o, inp, seg, rail, model, c["bw"][i] * width, c["bl"][i],
                       count, node)
         if binary_type == "p":
@@ -96,18 +98,19 @@ def comparator(k, c, inp, out, trim, vreg="VREG", vss="VSS", node=lambda n: n):
     if binary_type == "p":
         rows.append(device(f"xp1_{k}", o, inp, vreg, vreg, PFET, c["xw"], c["xl"]))
         # UNARY STACK, NMOS: line U_j ties the tap below piece j to the drain, shorting pieces 0..j.
-        # The last unary step is a parallel segment on the stack's last piece length, because
-        # shorting down to one short piece would step far more than the others.
-        taps = [node(f"u{j}_{k}") for j in range(UNARY - 1)]
+        # The last steps are parallel segments on the stack's last piece length, because
+        # shorting down to one short piece steps far more than the length ratio says.
+        taps = [node(f"u{j}_{k}") for j in range(STACKED)]
         above = o
-        for j in range(UNARY - 1):
+        for j in range(STACKED):
             rows += chain(f"xnu{j}_{k}", above, inp, taps[j], vss, NFET, c["sw"], c["sl"][j], node=node)
             rows.append(device(f"xsu{j}_{k}", o, trim[BINARY + j], taps[j], vss, NSWITCH, 1.0, 0.15))
             above = taps[j]
-        rows += chain(f"xn1_{k}", above, inp, vss, vss, NFET, c["sw"], c["sl"][UNARY - 1], node=node)
-        last = node(f"u{UNARY - 1}_{k}")
-        rows += chain(f"xnu{UNARY - 1}_{k}", o, inp, last, vss, NFET, c["uw6"], c["ul6"], node=node)
-        rows.append(device(f"xsu{UNARY - 1}_{k}", last, trim[BINARY + UNARY - 1], vss, vss, NSWITCH, 1.0, 0.15))
+        rows += chain(f"xn1_{k}", above, inp, vss, vss, NFET, c["sw"], c["sl"][STACKED], node=node)
+        for j in range(STACKED, UNARY):
+            seg = node(f"u{j}_{k}")
+            rows += chain(f"xnu{j}_{k}", o, inp, seg, vss, NFET, c["uw"][j - STACKED], c["ul"][j - STACKED], node=node)
+            rows.append(device(f"xsu{j}_{k}", seg, trim[BINARY + j], vss, vss, NSWITCH, 1.0, 0.15))
     else:
         rows.append(device(f"xn1_{k}", o, inp, vss, vss, NFET, c["xw"], c["xl"]))
         # UNARY SEGMENTS, parallel PMOS, graded
@@ -124,20 +127,24 @@ def comparator(k, c, inp, out, trim, vreg="VREG", vss="VSS", node=lambda n: n):
 
 # SIZES FROM LOG WEIGHTS
 
-def build(k, x, b, g, bits, lsb=None):
+def kind(k):
+    return "p" if k >= SPLIT else "n"
+
+
+def build(k, x, b, g, bits, lsb=None, kind=None):
     """Device sizes of comparator k.
 
     x: W/L of the binary device's base; b: W/L of the unary device at the zero code;
     g: the seven unary log weights; bits: the four binary W/L as shares of x.
     """
     c = {"binary": "p" if k >= SPLIT else "n"}
-    # unit gate: the LSB is four units in series. The binary device works near its threshold,
+    # unit gate: the LSB is eight units in series. The binary device works near its threshold,
     # so its base and every unit share one length; bits trims each bit's width.
     l_min = 0.5
     share = lsb or LSB
     lsb = x * share
-    length = max(l_min, MIN_W / (4 * lsb))
-    unit = 4 * lsb * length
+    length = max(l_min, MIN_W / (8 * lsb))
+    unit = 8 * lsb * length
     c["bw"], c["bl"] = [], []
     for i in range(BINARY):
         w = unit * bits[i]
@@ -146,16 +153,19 @@ def build(k, x, b, g, bits, lsb=None):
     c["xl"] = length
     c["xw"] = x * length
     if c["binary"] == "p":
-        # stack lengths: L_m after shorting U0..U(m-1), m up to 6; N at the zero code is sw / L_3
-        scale = [math.exp(-sum(g[:m])) for m in range(UNARY)]
-        pieces = [scale[j] - scale[j + 1] for j in range(UNARY - 2)] + [scale[UNARY - 2] - scale[UNARY - 1], scale[UNARY - 1]]
-        length0 = max(STACK_MIN_L / min(pieces), MIN_W / b / scale[3])
+        # stack lengths: L_m after shorting U0..U(m-1); N at the zero code is sw / L_3
+        scale = [math.exp(-sum(g[:m])) for m in range(STACKED + 1)]
+        pieces = [scale[j] - scale[j + 1] for j in range(STACKED)] + [scale[STACKED]]
+        length0 = max(STACK_MIN_L / min(pieces[:STACKED - 1]), 0.15 / pieces[STACKED - 1],
+                      REST_MIN_L / pieces[STACKED], MIN_W / b / scale[3])
         sw = b * length0 * scale[3]
         c["sw"] = sw
         c["sl"] = [length0 * piece for piece in pieces]
-        w6 = sw * (math.exp(g[UNARY - 1]) - 1)
-        c["uw6"] = max(w6, MIN_W)
-        c["ul6"] = c["sl"][UNARY - 1] * max(1, MIN_W / w6)
+        c["uw"], c["ul"] = [], []
+        for j in range(STACKED, UNARY):
+            w = sw * math.exp(sum(g[STACKED:j])) * (math.exp(g[j]) - 1)
+            c["uw"].append(max(w, MIN_W))
+            c["ul"].append(c["sl"][STACKED] * max(1, MIN_W / w))
         n_zero, p_zero = b, x
     else:
         # P with U_m..U6 on is P_min exp(g_m + ... + g_6); the zero code has U3..U6 on
@@ -249,7 +259,11 @@ def solve(rounds=6, warm=False):
         start[k] = {"x": x, "b": b, "g": [math.log(RATIO)] * UNARY, "bits": [1.0] * BINARY, "lsb": LSB}
     state = start
     if warm:
-        state = {int(k): v for k, v in json.loads(SIZES.read_text()).items()}
+        previous = {int(k): v for k, v in json.loads(SIZES.read_text()).items()}
+        state = {k: previous[k] if k in previous and previous[k].get("kind", kind(k)) == kind(k) else v
+                 for k, v in start.items()}
+    for k, v in state.items():
+        v["kind"] = kind(k)
     every = list(range(128))
     for round_ in range(rounds):
         # zero code on its threshold at 15 uA
@@ -319,10 +333,10 @@ def reasons(k, c, v):
     binary = "PMOS" if c["binary"] == "p" else "NMOS"
     unit = f"one unit of the {v['lsb'] * 100:.1f}% LSB, same length as the {binary} base"
     why = {
-        f"x{c['binary']}b0": "LSB: four units in series, " + unit,
-        f"x{c['binary']}b1": "2 LSB: two units in series, " + unit,
-        f"x{c['binary']}b2": "4 LSB: one unit, " + unit,
-        f"x{c['binary']}b3": "8 LSB: a unit of twice the width, " + unit,
+        f"x{c['binary']}b0": "LSB: eight units in series, " + unit,
+        f"x{c['binary']}b1": "2 LSB: four units in series, " + unit,
+        f"x{c['binary']}b2": "4 LSB: two units in series, " + unit,
+        f"x{c['binary']}b3": "8 LSB: one unit, " + unit,
         "xsb": ("hvt, gate at VDDL when off, so it stays off at -40 C and fs 125 C"
                 if c["binary"] == "p" else "on the VDDL-level bit, in series at the source"),
         "xn2": "inverter 1's NMOS W/L at the zero code",
@@ -332,7 +346,8 @@ def reasons(k, c, v):
         why["xp1"] = "base: zero code on its threshold at 15 uA"
         why["xn1"] = "last piece of the stack, always in"
         why["xnu"] = "stack piece, sized for one unary step equal to sixteen LSBs at tt"
-        why["xnu6"] = "last unary step as a parallel segment, on the last piece's length"
+        for j in range(STACKED, UNARY):
+            why[f"xnu{j}"] = "parallel unary segment on the stack's last piece length"
         why["xsu"] = "ties a stack tap to the drain on the VDDL-level bit"
     else:
         why["xn1"] = "base: zero code on its threshold at 15 uA"
