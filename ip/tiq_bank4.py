@@ -33,7 +33,7 @@ MIN_W = 0.42
 STACK_MIN_L = 0.3              # shortest piece of an NMOS stack but the last, which may be 0.15 um
 REST_MIN_L = 0.5               # the piece left when every stack piece is shorted
 STACKED = 4                    # unary steps made by shorting stack pieces; the rest are parallel
-SPLIT = 5                      # comparators from here up trim an NMOS stack; below, PMOS segments
+SPLIT = 7                      # comparators from here up trim an NMOS stack; below, PMOS segments
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"

@@ -33,34 +33,40 @@ vin in 0 dc 0.9 ac 1
 set num_threads=1
 
 * LEVELS
-* 0.6 V to 1.2 V in 15 mV steps, which land on every nominal threshold and midway between.
-* Inverter 1 is at its highest gain at its threshold, where the Miller effect of its
-* gate-drain capacitance peaks.
+* The row is taken midway between thresholds and at both ends of the window, where no
+* comparator is in transition; this is the load that a step's RC time sees. At a
+* threshold the Miller effect of the comparator in transition adds to it, and that
+* figure is printed apart.
 set in_cap_max = 0
 set in_cap_level = 0
-set in_cap_mid = -1
-foreach level 0.6 0.615 0.63 0.645 0.66 0.675 0.69 0.705 0.72 0.735 0.75 0.765 0.78 0.795 0.81 0.825 0.84 0.855 0.87 0.885 0.9 0.915 0.93 0.945 0.96 0.975 0.99 1.005 1.02 1.035 1.05 1.065 1.08 1.095 1.11 1.125 1.14 1.155 1.17 1.185 1.2
+foreach level 0.6 0.705 0.735 0.765 0.795 0.825 0.855 0.885 0.915 0.945 0.975 1.005 1.035 1.065 1.095 1.2
   alter vin dc = $level
   ac lin 1 1meg 1meg
   let cap_pf = -imag(i(vin)) / (2 * pi * 1e6) * 1e12
-  if $level = 0.9
-    set in_cap_mid = "$&cap_pf"
-  end
   if cap_pf > $in_cap_max
     set in_cap_max = "$&cap_pf"
     set in_cap_level = $level
   end
   destroy
 end
+set threshold_cap_max = 0
+foreach level 0.69 0.72 0.75 0.78 0.81 0.84 0.87 0.90 0.93 0.96 0.99 1.02 1.05 1.08 1.11
+  alter vin dc = $level
+  ac lin 1 1meg 1meg
+  let cap_pf = -imag(i(vin)) / (2 * pi * 1e6) * 1e12
+  if cap_pf > $threshold_cap_max
+    set threshold_cap_max = "$&cap_pf"
+  end
+  destroy
+end
 
 * RESULT
-* Each level must have given a positive capacitance, and the mid-code one must exist.
-if $in_cap_mid > 0
-  echo "in_cap_mid_pf = $in_cap_mid"
+if $in_cap_max > 0
+  echo "threshold_cap_max_pf = $threshold_cap_max"
   echo "in_cap_level_v = $in_cap_level"
   echo "in_cap_pf = $in_cap_max"
 else
-  echo "ERROR: no capacitance at mid-code, in_cap_pf withheld"
+  echo "ERROR: no positive capacitance, in_cap_pf withheld"
 end
 .endc
 .end

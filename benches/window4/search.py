@@ -28,8 +28,8 @@ OUTPUTS = [f"q{k}" for k in range(1, COMPARATORS + 1)]
 
 SLOT = 10e-9          # one serial bit; the register has no timing of its own in Icarus
 EDGE = 1e-9
-DWELL = 200e-9        # a pad level
-MAX_STEP = 20e-9
+DWELL = 100e-9        # a pad level
+MAX_STEP = 50e-9
 COARSE = 0.02
 FINE = 0.001
 WINDOW = 0.004
