@@ -96,3 +96,11 @@ rows = ["* Written by ip/tiq_window4.py: the 4-bit quantizer in the shared fixtu
         ".include ../../ip/tiq_window4.spice", ".include ../fixture.spice", ".include loads.spice", "",
         f"xdut vin vddl 0 vref ibias en sense pad test {ports} trimmed {outputs} tiq_window4", ""]
 DUT.write_text("\n".join(line for row in rows for line in wrap(row)))
+
+# DEVICE UNDER TEST FOR THE LOOP BENCH
+# The core in the same fixture, with FB and FBIN apart for the loop bench's probe.
+LOOP = DUT.parent / "dut_loop.spice"
+rows = ["* Written by ip/tiq_window4.py: the 4-bit core in the shared fixture, FB and FBIN apart.",
+        ".include ../../ip/tiq_window4.spice", ".include ../fixture.spice", ".include loads.spice", "",
+        f"xdut vin vddl 0 vref ibias en sense pad test {ports} trimmed {outputs} fb fbin tiq_core4", ""]
+LOOP.write_text("\n".join(line for row in rows for line in wrap(row)))
