@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow trim trim-flow production model model-drift yield waveform plots characteristics
+.PHONY: all thresholds test pytest signoff pending montecarlo crossings layout readout flow trim trim-flow production model model-drift yield waveform plots characteristics trimmed4
 JOBS ?= 4
 
 all: thresholds
@@ -124,3 +124,12 @@ $(PLOTS_VENV)/installed:
 characteristics:
 	@test -n "$(RUN)" || { echo "RUN must name the sign-off run" >&2; exit 1; }
 	$(PYTHON) doc/characteristics.py --run "$(RUN)"
+
+# 4-BIT QUANTIZER
+# Trim search and trimmed rows with 200 mismatch samples at the corner where the trimmed
+# gap is narrowest, recorded outside CI
+TRIMMED4_CORNER ?= sf
+trimmed4:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/tiq_window4.toml search --corner $(TRIMMED4_CORNER) --samples 200 -j $(JOBS) \
+	  --out build/trimmed4 > build/trimmed4.log

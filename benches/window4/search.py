@@ -9,6 +9,7 @@ into tiq_trim, which runs in Icarus through d_cosim and drives the bank's trim l
 With the codes kept, SENSE ramps check the code in normal mode at 27 C and measure the
 trimmed thresholds at -40, 27 and 125 C.
 """
+import importlib.util
 import os
 import subprocess
 import sys
@@ -208,7 +209,81 @@ def compile_trim(folder):
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
+def pipe_class():
+    """The pipe-mode ngspice of the 3-bit production bench, loaded from its file."""
+    spec = importlib.util.spec_from_file_location("production_bench", ROOT / "benches" / "production.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.Ngspice, module.SimulationError
+
+
+class Session:
+    """One ngspice session at one temperature with the trim lines on sources.
+
+    The models load once, which costs more than a short transient; each run then alters
+    the sources and starts a new transient from its own operating point.
+    """
+
+    def __init__(self, folder, header, netlist, vddl, temperature, saved):
+        Ngspice, self.failure = pipe_class()
+        self.folder, self.vddl, self.saved = folder, vddl, saved
+        self.name = f"session_{temperature if temperature >= 0 else 'm' + str(-temperature)}c"
+        wave = Waveform(vddl, 0.5, 0.5, 0.0, codes=[0] * COMPARATORS)
+        lines = ["TIQ 4-bit trim search session", "* Written by benches/window4/search.py",
+                 f".include {header}", f".include {netlist}", f".include {ROOT}/benches/window4/dut.spice",
+                 f".temp {temperature}", "", "ven en_drive 0 {vddl}"]
+        for source, points in wave.points.items():
+            if source in ("vclk", "vtdi", "vtload", "vtrst"):
+                continue
+            node = {"vpad": "pad_drive", "vsense": "sense_drive", "vtest": "test_drive"}.get(source, source[1:])
+            lines.append(f"{source} {node} 0 pwl(0 {points[0][1]:.6f} 1 {points[0][1]:.6f})")
+        lines += [f"vtrimmed trimmed 0 {vddl}", ".end"]
+        (folder / f"{self.name}.sp").write_text("\n".join(wrap(line) for line in lines) + "\n")
+        self.spice = Ngspice(folder, folder / f"{self.name}.log")
+        self.count = 0
+        try:
+            self.spice.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                            f"source {self.name}.sp", "save " + " ".join(f"v({name})" for name in saved)])
+        except self.failure as error:
+            raise BenchError(f"{self.name}: {error}") from None
+
+    def run(self, waveform):
+        self.count += 1
+        table = f"{self.name}_{self.count}.txt"
+        (self.folder / table).unlink(missing_ok=True)
+        stop = waveform.time
+        commands = []
+        for source, points in waveform.points.items():
+            if source in ("vclk", "vtdi", "vtload", "vtrst"):
+                continue
+            corners = points + [(stop + 1e-6, points[-1][1])]
+            commands.append(f"alter {source} pwl = [ " + " ".join(f"{when:.12g} {value:.6f}" for when, value in corners) + " ]")
+        commands += [f"tran 1n {stop:.12g} 0 {MAX_STEP:.12g}",
+                     f"wrdata {table} " + " ".join(f"v({name})" for name in self.saved), "destroy all"]
+        try:
+            printed = self.spice.run(commands)
+        except self.failure as error:
+            raise BenchError(f"{self.name}, run {self.count}: {error}") from None
+        failed = [line.strip() for line in printed
+                  if line.strip().lower().startswith("error") or "aborted" in line or "too small" in line]
+        if failed:
+            raise BenchError(f"{self.name}, run {self.count}: " + " | ".join(failed)[:400])
+        try:
+            data = read_table(self.folder / table)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{self.name}, run {self.count}: {error}") from None
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{self.name}, run {self.count}: the transient stopped at {data['time'][-1] * 1e6:.3f} us")
+        return data
+
+    def close(self):
+        if self.spice.close() != 0:
+            raise BenchError(f"{self.name}: ngspice exited with an error")
+
+
 class Runner:
+    """A deck of its own for each run, for the runs through the trim register."""
+
     def __init__(self, folder, header, netlist, vddl):
         self.folder, self.header, self.netlist, self.vddl = folder, header, netlist, vddl
         self.count = 0
@@ -261,8 +336,7 @@ def rising_crossings(data, vddl, drive):
 
 # SEARCH
 
-def search(runner, vddl):
-    saved = ["vddl", "pad_drive"] + OUTPUTS
+def search(session, vddl):
 
     # UNTRIMMED STAIRCASE, THEN THE FIRST APPROXIMATION
     # u = code + 64 rises with the threshold, and a bit stays set while Q_k reads high at
@@ -274,7 +348,7 @@ def search(runner, vddl):
     wave.set("vpad", 0.5)
     wave.wait(200e-9)
     wave.staircase(NOMINAL, "sar")
-    data = runner.run(wave, 27, saved)
+    data = session.run(wave)
     bits = bits_at(data, vddl, [when for label, _, when in wave.samples if label == "coarse"])
     untrimmed = []
     for k in range(COMPARATORS):
@@ -291,26 +365,22 @@ def search(runner, vddl):
         wave = Waveform(vddl, 0.5, 0.0, vddl, codes=[value - 64 for value in trial])
         wave.wait(100e-9)
         wave.staircase(NOMINAL, "sar")
-        data = runner.run(wave, 27, saved)
+        data = session.run(wave)
         read = bits_at(data, vddl, [when for _, _, when in wave.samples])
         u = [trial[k] if read[k, k] else u[k] for k in range(COMPARATORS)]
 
     # NEAREST OF TWO
-    # Both codes in one run, each met from below by an ascending staircase.
+    # Each code in a run of its own, met from below by an ascending staircase. One
+    # staircase for both would pass the thousand numbers that an alter list can carry.
     pair = [(value, value + 1) if value < 127 else (value - 1, value) for value in u]
     fine = [round(t + step * FINE, 6) for t in NOMINAL for step in range(-4, 5)]
-    wave = Waveform(vddl, 0.5, 0.0, vddl, codes=[p[0] - 64 for p in pair])
-    wave.wait(100e-9)
-    wave.staircase(fine, 0)
-    wave.set("vpad", 0.5)
-    wave.codes([p[1] - 64 for p in pair])
-    wave.wait(200e-9)
-    wave.staircase(fine, 1)
-    data = runner.run(wave, 27, saved)
     measured = [[None] * COMPARATORS, [None] * COMPARATORS]
     for which in (0, 1):
-        times = [when for label, _, when in wave.samples if label == which]
-        read = bits_at(data, vddl, times)
+        wave = Waveform(vddl, 0.5, 0.0, vddl, codes=[p[which] - 64 for p in pair])
+        wave.wait(100e-9)
+        wave.staircase(fine, which)
+        data = session.run(wave)
+        read = bits_at(data, vddl, [when for _, _, when in wave.samples])
         for k in range(COMPARATORS):
             column = read[9 * k:9 * k + 9, k]
             high = np.nonzero(column)[0]
@@ -331,16 +401,20 @@ def search(runner, vddl):
 
 # TRIMMED ROWS
 
-def function_errors(runner, vddl, codes):
-    """Code errors of a SENSE ramp up and down in normal mode, as the 3-bit ramp bench."""
-    saved = ["vddl", "sense_drive"] + OUTPUTS
-    wave = Waveform(vddl, 0.0, 0.55, 0.0)
-    wave.reset()
-    wave.load(codes)
+def function_errors(run, vddl, codes, register):
+    """Code errors of a SENSE ramp up and down in normal mode, as the 3-bit ramp bench.
+    With register, the codes are shifted into tiq_trim, which drives the trim lines."""
+    if register:
+        wave = Waveform(vddl, 0.0, 0.55, 0.0)
+        wave.reset()
+        wave.load(codes)
+    else:
+        wave = Waveform(vddl, 0.0, 0.55, 0.0, codes=codes)
+        wave.wait(100e-9)
     wave.ramp("vsense", 0.55, 1.25, 0.5e6)
     wave.ramp("vsense", 1.25, 0.55, 0.5e6)
     wave.wait(200e-9)
-    data = runner.run(wave, 27, saved)
+    data = run(wave)
     q = np.stack([data[f"v({name})"] > data["v(vddl)"] / 2 for name in OUTPUTS], axis=1)
     peak = int(np.argmax(data["v(sense_drive)"]))
     errors = 0
@@ -363,10 +437,9 @@ def function_errors(runner, vddl, codes):
     return errors
 
 
-def trimmed_thresholds(runner, vddl, codes, temperature):
+def trimmed_thresholds(run, vddl, codes, temperature):
     """Rising thresholds in normal mode from one ramp across the window, and at 27 C also
     from a slower ramp through each nominal threshold."""
-    saved = ["vddl", "sense_drive"] + OUTPUTS
     wave = Waveform(vddl, 0.0, 0.5, 0.0, codes=codes)
     wave.wait(100e-9)
     windows = []
@@ -381,7 +454,7 @@ def trimmed_thresholds(runner, vddl, codes, temperature):
     start = wave.time
     wave.ramp("vsense", 0.55, 1.25, FAST)
     wave.wait(100e-9)
-    data = runner.run(wave, temperature, saved)
+    data = run(wave)
 
     def part(begin, end):
         inside = (data["time"] >= begin) & (data["time"] <= end)
@@ -398,17 +471,35 @@ def main():
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except KeyError as missing:
         sys.exit(f"search: {missing} is not set; run this bench through signoff")
-    runner = Runner(folder, header, netlist, vddl)
+    saved = ["vddl", "pad_drive", "sense_drive"] + OUTPUTS
+    sessions = []
     try:
         compile_trim(folder)
-        codes, untrimmed, pad_error = search(runner, vddl)
-        errors = function_errors(runner, vddl, codes)
+        room = Session(folder, header, netlist, vddl, 27, saved)
+        sessions.append(room)
+        codes, untrimmed, pad_error = search(room, vddl)
+        # At tt the trimmed ramp loads its codes through tiq_trim in Icarus; elsewhere the
+        # codes go on the trim lines from sources, which saves a deck's model load.
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            runner = Runner(folder, header, netlist, vddl)
+            errors = function_errors(lambda wave: runner.run(wave, 27, saved), vddl, codes, True)
+        else:
+            errors = function_errors(room.run, vddl, codes, False)
         found, near = {}, None
         for t in TEMPERATURES:
-            found[t], windows = trimmed_thresholds(runner, vddl, codes, t)
+            session = room if t == 27 else Session(folder, header, netlist, vddl, t, saved)
+            if session is not room:
+                sessions.append(session)
+            found[t], windows = trimmed_thresholds(session.run, vddl, codes, t)
             near = windows if t == 27 else near
+        for session in sessions:
+            session.close()
+        sessions = []
     except BenchError as error:
         sys.exit(f"search: {error}")
+    finally:
+        for session in sessions:
+            session.spice.close()
     for t, values in found.items():
         missing = [k + 1 for k, value in enumerate(values) if not np.isfinite(value)]
         if missing:
