@@ -92,7 +92,7 @@ def comparator(k, c, inp, out, trim, vreg="VREG", vss="VSS", node=lambda n: n):
         rows += chain(f"x{binary_type}b{i}_{k}", o, inp, seg, rail, model, c["bw"][i] * width, c["bl"][i],
                       count, node)
         if binary_type == "p":
-            rows.append(device(f"xsb{i}_{k}", seg, trim[i], vreg, vreg, PSWITCH, 0.84, 0.15))
+            rows.append(device(f"xsb{i}_{k}", seg, trim[i], vreg, vreg, PSWITCH, 1.5, 0.5))
         else:
             rows.append(device(f"xsb{i}_{k}", seg, trim[i], vss, vss, NSWITCH, 0.42, 0.15))
     if binary_type == "p":
@@ -118,7 +118,7 @@ def comparator(k, c, inp, out, trim, vreg="VREG", vss="VSS", node=lambda n: n):
         for j in range(UNARY):
             seg = node(f"u{j}_{k}")
             rows += chain(f"xpu{j}_{k}", o, inp, seg, vreg, PFET, c["uw"][j], c["ul"][j], node=node)
-            rows.append(device(f"xsu{j}_{k}", seg, trim[BINARY + j], vreg, vreg, PSWITCH, 0.84, 0.15))
+            rows.append(device(f"xsu{j}_{k}", seg, trim[BINARY + j], vreg, vreg, PSWITCH, 1.5, 0.5))
     # INVERTER 2
     rows.append(device(f"xn2_{k}", out, o, vss, vss, NFET, *c["n2"]))
     rows.append(device(f"xp2_{k}", out, o, vreg, vreg, PFET, *c["p2"]))
@@ -337,7 +337,7 @@ def reasons(k, c, v):
         f"x{c['binary']}b1": "2 LSB: four units in series, " + unit,
         f"x{c['binary']}b2": "4 LSB: two units in series, " + unit,
         f"x{c['binary']}b3": "8 LSB: one unit, " + unit,
-        "xsb": ("hvt, gate at VDDL when off, so it stays off at -40 C and fs 125 C"
+        "xsb": ("hvt and 0.5 um long, gate at VDDL when off, so it leaks little at fs 125 C"
                 if c["binary"] == "p" else "on the VDDL-level bit, in series at the source"),
         "xn2": "inverter 1's NMOS W/L at the zero code",
         "xp2": "inverter 1's PMOS W/L at the zero code",
@@ -353,7 +353,7 @@ def reasons(k, c, v):
         why["xn1"] = "base: zero code on its threshold at 15 uA"
         why["xp1"] = "PMOS left with every unary segment off"
         why["xpu"] = "graded unary segment, one step equal to sixteen LSBs at tt"
-        why["xsu"] = "hvt, gate at VDDL when off, so it stays off at -40 C and fs 125 C"
+        why["xsu"] = "hvt and 0.5 um long, gate at VDDL when off, so it leaks little at fs 125 C"
     return why
 
 

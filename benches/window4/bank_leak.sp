@@ -7,7 +7,7 @@ TIQ 4-bit bank alone, threshold shift from the leakage of the off trim switches
 bvreg vreg 0 v = 1.8 - 1.24e-3 * (temper - 27)
 
 * TRIM LINES AT THE ZERO CODE
-* Comparators 1 and 2 switch NMOS binary and PMOS unary segments (lines n0..n10), the
+* Comparators 1 to 6 switch NMOS binary and PMOS unary segments (lines n0..n10), the
 * others PMOS binary segments and an NMOS stack (lines p0..p10). At the zero code T0..T6 are
 * high and T7..T10 low, so the off switches are the PMOS ones on n4..n6 and p0..p3 and the
 * NMOS ones on p7..p10.
@@ -42,10 +42,10 @@ vp10 p10 0 0
 * depends on how many PMOS switches are off and on the gm of its inverter 1.
 xc1 in1 vreg 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 out1 tiq_bank4_c1
 xc2 in2 vreg 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 out2 tiq_bank4_c2
-xc3 in3 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out3 tiq_bank4_c3
-xc4 in4 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out4 tiq_bank4_c4
-xc5 in5 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out5 tiq_bank4_c5
-xc6 in6 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out6 tiq_bank4_c6
+xc3 in3 vreg 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 out3 tiq_bank4_c3
+xc4 in4 vreg 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 out4 tiq_bank4_c4
+xc5 in5 vreg 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 out5 tiq_bank4_c5
+xc6 in6 vreg 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 out6 tiq_bank4_c6
 xc7 in7 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out7 tiq_bank4_c7
 xc8 in8 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out8 tiq_bank4_c8
 xc9 in9 vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out9 tiq_bank4_c9
