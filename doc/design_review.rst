@@ -479,3 +479,95 @@ ran three short decks of its own. Its findings are marked P.
      - minor
      - a row holds the DC shift at 1.2 mV, leaving 3.3 mV of VREG movement for the step
      - row ``supply_dc``
+
+Review of the plan for the 4-bit quantizer
+------------------------------------------
+
+The plan for the 4-bit quantizer with per-threshold trim was read by a reviewer with no
+part in it. Its findings are marked T (T2 belongs to the drawn regulator, above). The
+figures below come from the sign-off run of the 4-bit configuration named in the README,
+with tiq_bank4 from its schematic and the other blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Offset-binary trim puts its major carry on the zero code, where most parts trim;
+       the MSB segment and the six below it mismatch by more than a step, so about one
+       comparator in five steps backwards there.
+     - serious
+     - unary upper steps over four binary ones; each comparator keeps at least the 3-bit
+       bank's gate area; the search keeps the nearer of two measured codes
+     - rows ``trim_step``, ``trim_step_min`` and ``trim_range`` on the bank alone, 20
+       samples at every corner; ``trimmed_error``. With 20 samples at every corner the
+       bank keeps at least 4 codes to spare, but its steps reach 32.8 mV and step back
+       by up to 23.4 mV (ss and ff), from mismatch of the small binary units and stack
+       pieces; both rows stand open on the pending list.
+   * - T3
+     - Seven binary bits cannot give T15 both the range and a 4 mV step, because near the
+       rail a switched width barely moves the threshold.
+     - moderate
+     - unary steps graded so that each equals sixteen binary steps, sized by simulation
+       at tt and 27 C (``ip/tiq_bank4.py solve``); range and step stated at 27 C for
+       each corner
+     - row ``trim_step``; design note on the trim segments. Without mismatch at tt the
+       solver's steps run from 0.3 to 4.2 mV with 119 to 166 mV of range each way; with
+       mismatch the step row is open (T1).
+   * - T4
+     - Successive approximation keeps the largest code below nominal, so its error
+       reaches a whole step.
+     - moderate
+     - the last code and its neighbour are measured in 1 mV steps within 4 mV of nominal
+       and the nearer is kept
+     - the search bench (benches/window4/search.py); row ``trimmed_error``. The trimmed
+       error is 1.1 mV at tt without mismatch; with two samples it reached 6.0 mV at sf,
+       where one comparator's nearest code lay a large step away, and the row stands
+       open.
+       production4 is not built yet and stands on the pending list.
+   * - T5
+     - A reset of the trim register, or power-up before a load, gives the zero code
+       while the bank runs, and nothing tells the buck loop.
+     - moderate
+     - tiq_trim has its own reset and a TRIMMED flag that reset clears and tload sets;
+       Q1 to Q15 are held low through the shifters' CLR while TRIMMED and TEST are both
+       low; the README gives the order reset, load, EN
+     - rows ``trim_logic`` and ``trim_reset`` (Icarus); rows ``hold4`` and
+       ``hold4_release`` (whole circuit with TRIMMED low, then high). 0 failures, 0
+       unknown outputs; no Q_k rose above 6.2 mV with TRIMMED low at any corner, and all
+       fifteen switched once it rose.
+   * - T6
+     - A whole-circuit ramp of the 4-bit quantizer costs about 4.5 times the 3-bit one,
+       so 20 samples of the trimmed rows at every corner do not fit in CI.
+     - moderate
+     - mismatch statistics on the bank alone (20 samples); two samples of the
+       whole-circuit trimmed rows at every corner, written in the configuration; a
+       recorded 200-sample target (``make trimmed4``); the search reads 411 pad levels
+     - CI time of the landing. The tiq_window4 configuration took 185 CPU-minutes (25
+       minutes on 8 cores), so CI of both quantizers runs over 30 minutes; this stands
+       on the pending list.
+   * - T7
+     - Trim segments load IN, so with 8 uA comparators the delay reaches 30 to 38 ns on a
+       full-range step.
+     - moderate
+     - comparators at about 15 uA, IN at most 1.4 pF with every segment's gate counted,
+       the regulator's loop rows run again on the 4-bit load
+     - rows ``delay4``, ``delay4_hot``, ``in_cap4``, ``pm4_light``, ``pm4_heavy``. The
+       quantizer draws 243 uA from VIN at tt, but IN is 3.78 pF between thresholds and
+       the delay reaches 45.0 ns (sf) and 50.5 ns hot (ss); the three rows stand open.
+       The heavy-load margin, in 2 mV steps through every threshold, is at least 57.9 deg
+       (fs).
+   * - T8
+     - The PMOS switch leakage was to be checked at ff, where VDDL is 1.98 V and every
+       switch is far off, and not at fs, 125 C, VDDL 1.62 V, where the lvt threshold is
+       about 0.14 V.
+     - minor
+     - hvt switches only, no bit shifted into VREG; leakage checked at fs, 125 C,
+       VDDL 1.62 V
+     - row ``leak4``, one bench of every comparator's off-segment leakage. A shift of
+       0.14 uV at fs, 125 C, VDDL 1.62 V with hvt switches 0.5 um long.

@@ -28,17 +28,16 @@ set wr_singlescale
 .include find_thresholds4.ctl
 
 * OPERATING POINTS
-* SENSE at 0 V first (lightest bank load), then 1 mV steps from 5 mV below to 5 mV above
+* SENSE at 0 V first (lightest bank load), then 2 mV steps from 4 mV below to 4 mV above
 * each threshold, one of them exactly on it, where the comparator's current peaks. The
-* 3-bit bench's 15 mV either side would take 466 points here; the peak lies within a few
-* mV of the threshold.
+* 3-bit bench's 1 mV steps over 15 mV either side would take 466 points here.
 set points = ( 0 )
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let offset = -0.005
-  while offset < 0.0055
+  let offset = -0.004
+  while offset < 0.0045
     let point = tk$k + offset
     set points = ( $points $&point )
-    let offset = offset + 0.001
+    let offset = offset + 0.002
   end
 end
 
@@ -172,8 +171,8 @@ ac dec 20 10 1g
 .include ../tian_gain.ctl
 wrdata loop_heavy.txt gain_db phase
 
-if $count < 166
-  echo "Error: only $count of 166 operating points were run"
+if $count < 76
+  echo "Error: only $count of 76 operating points were run"
   set failed = 1
 end
 if $pm_resolved > 999

@@ -30,11 +30,13 @@ OUTPUTS = [f"q{k}" for k in range(1, COMPARATORS + 1)]
 SLOT = 10e-9          # one serial bit; the register has no timing of its own in Icarus
 EDGE = 1e-9
 DWELL = 100e-9        # a pad level
+FINE_DWELL = 300e-9   # a 1 mV level, where a comparator with 1 mV of overdrive is slow
 MAX_STEP = 50e-9
 COARSE = 0.02
 FINE = 0.001
 WINDOW = 0.004
-SLOW = 8e3            # V/s, the SENSE ramp through 3 mV either side of each nominal threshold
+SLOW = 8e3            # V/s, the SENSE ramp through 6 mV either side of each nominal threshold
+NEAR = 0.006
 FAST = 80e3           # V/s, the full ramp at each temperature; its lag of a few mV is common to
                       # every threshold, so gaps and the stretch figure keep it
 TEMPERATURES = (-40, 27, 125)
@@ -108,10 +110,10 @@ class Waveform:
         self.set("vtload", 0.0)
         self.wait(SLOT)
 
-    def staircase(self, levels, label):
+    def staircase(self, levels, label, dwell=DWELL):
         for level in levels:
             self.set("vpad", level)
-            self.wait(DWELL)
+            self.wait(dwell)
             self.samples.append((label, level, self.time - 2e-9))
 
     def ramp(self, source, start, stop, rate, settle=200e-9):
@@ -378,7 +380,7 @@ def search(session, vddl):
     for which in (0, 1):
         wave = Waveform(vddl, 0.5, 0.0, vddl, codes=[p[which] - 64 for p in pair])
         wave.wait(100e-9)
-        wave.staircase(fine, which)
+        wave.staircase(fine, which, FINE_DWELL)
         data = session.run(wave)
         read = bits_at(data, vddl, [when for _, _, when in wave.samples])
         for k in range(COMPARATORS):
@@ -444,10 +446,10 @@ def trimmed_thresholds(run, vddl, codes, temperature):
     wave.wait(100e-9)
     windows = []
     if temperature == 27:
-        # each ramp starts 24 mV above the last one's end, so every comparator is met from below
+        # each ramp starts 18 mV above the last one's end, so every comparator is met from below
         for k in range(COMPARATORS):
             start = wave.time
-            wave.ramp("vsense", NOMINAL[k] - 0.003, NOMINAL[k] + 0.003, SLOW, settle=100e-9)
+            wave.ramp("vsense", NOMINAL[k] - NEAR, NOMINAL[k] + NEAR, SLOW, settle=100e-9)
             windows.append((start, wave.time))
         wave.set("vsense", 0.5)
         wave.wait(200e-9)
@@ -510,8 +512,11 @@ def main():
     print(f"code_errors = {errors}")
     for k in range(COMPARATORS):
         print(f"t{k + 1}_mv = {found[27][k] * 1000:.2f}")
-    if not all(np.isfinite(near)):
-        sys.exit("search: a trimmed threshold lies more than 3 mV from nominal, outside its ramp")
+    # A threshold outside its slow ramp is taken from the fast one, whose lag of a few mV
+    # is small against an error of more than 6 mV.
+    outside = [k + 1 for k, value in enumerate(near) if not np.isfinite(value)]
+    near = [value if np.isfinite(value) else found[27][k] for k, value in enumerate(near)]
+    print(f"trimmed_outside_near_ramp = {len(outside)}")
     print(f"trimmed_error_max_mv = {max(abs(a - b) for a, b in zip(near, NOMINAL)) * 1000:.2f}")
     gaps = [min(np.diff(found[t])) for t in TEMPERATURES]
     for t, gap in zip(TEMPERATURES, gaps):

@@ -240,6 +240,9 @@ Other targets, all outside CI:
 | `make montecarlo` | 200 mismatch samples of the thresholds bench at `MONTECARLO_CORNER` (default sf) and `MONTECARLO_TEMP` (default -40 C), then the statistics of benches/montecarlo.py |
 | `make crossings` | each block's shortest bench at the corners of benches/crossings.toml |
 | `make plots` | the datasheet's curves from a sign-off run and the 200-sample run |
+| `make trim` | the trim register's Icarus benches, the 15-bit readout bench and synthesis checks |
+| `make trim-flow` | tiq_trim through the stock OpenROAD flow on sky130hd |
+| `make trimmed4` | the trim search and trimmed rows of the 4-bit quantizer with 200 mismatch samples at `TRIMMED4_CORNER` (default sf); not run yet |
 
 `make montecarlo` and `make crossings` take `JOBS` parallel simulations (default 4).
 
@@ -249,13 +252,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Folder | Content |
 |---|---|
-| ip/ | one subcircuit a file, and the top level (tiq_window.spice) |
-| rtl/, tb/ | the readout in SystemVerilog, its self-checking testbench and its reset test |
-| flow/ | the stock-flow configuration, constraints and driver script of the readout |
+| ip/ | one subcircuit a file, the top levels (tiq_window.spice, tiq_window4.spice), and the scripts that size tiq_bank4 and write its netlist and the 4-bit top |
+| rtl/, tb/ | the readout and the trim register in SystemVerilog, their self-checking testbenches and reset tests |
+| flow/ | the stock-flow configurations, constraints and driver script of the readout and the trim register |
 | model/ | the error and noise model, its yield draw and its buck-loop waveform |
 | production/ | the production procedure that a tester script calls |
 | layout/ | the Magic Tcl script of each drawn cell, and the script that plots them |
-| benches/ | ngspice testbenches, their common fixture, the bench lists, the model and production benches, the code checks of the transient benches, the mismatch statistics and the crossing corners |
-| signoff/ | the sign-off configurations (whole circuit, regulator, test mux, bank, shifter), the locked limits and the pending list |
+| benches/ | ngspice testbenches, their common fixture, the 4-bit quantizer's benches in benches/window4/, the bench lists, the model and production benches, the code checks of the transient benches, the mismatch statistics and the crossing corners |
+| signoff/ | the sign-off configurations (3-bit and 4-bit quantizers, regulator, test mux, bank, shifter), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, curves and layout plots |
 | tests/ | pytest for the project's own measurement code; tests/cases/ holds the project's test inputs, and tests/cases/faults/ the deliberate test bugs that the sign-off fault checks apply to a copy |
