@@ -485,8 +485,8 @@ Review of the plan for the 4-bit quantizer
 
 The plan for the 4-bit quantizer with per-threshold trim was read by a reviewer with no
 part in it. Its findings are marked T (T2 belongs to the drawn regulator, above). The
-figures below come from the sign-off run of the 4-bit configuration named in the README,
-with tiq_bank4 from its schematic and the other blocks extracted.
+figures below come from the CI run of commit 6f32061, with tiq_bank4 from its schematic
+and the other blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -526,10 +526,9 @@ with tiq_bank4 from its schematic and the other blocks extracted.
      - the last code and its neighbour are measured in 1 mV steps within 4 mV of nominal
        and the nearer is kept
      - the search bench (benches/window4/search.py); row ``trimmed_error``. The trimmed
-       error is 1.1 mV at tt without mismatch; with two samples it reached 6.0 mV at sf,
-       where one comparator's nearest code lay a large step away, and the row stands
-       open.
-       production4 is not built yet and stands on the pending list.
+       error is 1.4 mV at tt without mismatch; with two samples at each corner it reached
+       6.0 mV at sf and 3.17 mV at tt, three samples of ten over the limit, and the row
+       stands open. production4 is not built yet and stands on the pending list.
    * - T5
      - A reset of the trim register, or power-up before a load, gives the zero code
        while the bank runs, and nothing tells the buck loop.
@@ -548,9 +547,9 @@ with tiq_bank4 from its schematic and the other blocks extracted.
      - mismatch statistics on the bank alone (20 samples); two samples of the
        whole-circuit trimmed rows at every corner, written in the configuration; a
        recorded 200-sample target (``make trimmed4``); the search reads 411 pad levels
-     - CI time of the landing. The tiq_window4 configuration took 185 CPU-minutes (25
-       minutes on 8 cores), so CI of both quantizers runs over 30 minutes; this stands
-       on the pending list.
+     - CI time of the landing. The tiq_window4 configuration took 168.6 CPU-minutes
+       (23.1 minutes on 8 cores), and CI of both quantizers 39.8 minutes, over the 30
+       minutes of the plan; this stands on the pending list.
    * - T7
      - Trim segments load IN, so with 8 uA comparators the delay reaches 30 to 38 ns on a
        full-range step.
@@ -559,7 +558,8 @@ with tiq_bank4 from its schematic and the other blocks extracted.
        the regulator's loop rows run again on the 4-bit load
      - rows ``delay4``, ``delay4_hot``, ``in_cap4``, ``pm4_light``, ``pm4_heavy``. The
        quantizer draws 243 uA from VIN at tt, but IN is 3.78 pF between thresholds and
-       the delay reaches 45.0 ns (sf) and 50.5 ns hot (ss); the three rows stand open.
+       the delay reaches 36.7 ns at tt, 45.0 ns at sf and 50.5 ns hot
+       (ss); the three rows stand open.
        The heavy-load margin, in 2 mV steps through every threshold, is at least 57.9 deg
        (fs).
    * - T8

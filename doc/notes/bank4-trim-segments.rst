@@ -29,7 +29,7 @@ Failures met
 
 - Parallel unary segments on the weak device. At T15 the NMOS carries W/L 0.3; a
   geometric set of parallel segments on it needs minimum-width devices up to 9 um long,
-  about 13 um2 of gate for the NMOS alone. Fix: the unary NMOS steps of comparators 5 to
+  about 13 um2 of gate for the NMOS alone. Fix: the unary NMOS steps of comparators 7 to
   15 short pieces of a series stack, whose area is set by the weakest code alone.
 - Binary units on their own length. Units of another length than the base device
   stepped 2 to 3 times too far at T15, where the PMOS works near its threshold and a
@@ -44,16 +44,28 @@ Failures met
   the solver stretched the whole stack (one comparator reached 86 um2). Fix: only the
   first four unary steps short stack pieces; the last three are parallel segments on the
   length of the piece that is left, which is at least 0.5 um long.
-- The last three unary steps of comparators 1 to 4 are graded PMOS segments, with the
-  binary segments on the NMOS, whose current at those thresholds is the larger one.
+- Comparators 1 to 6 take their unary steps on graded PMOS segments and their binary
+  ones on the NMOS. With the stack there, comparators 3 to 6 needed 44 to 86 um2 each,
+  because their PMOS binary units had to be long; the split was moved up from comparator
+  3 to comparator 7, which brought the bank from 403 to 243 um2.
+- Switch leakage. With hvt PMOS switches 0.15 um long the leakage bench first gave 1 mV,
+  which turned out to be the bench driving comparators 3 to 6 on the wrong line type
+  after the split moved. With the bench mended and the switches 0.5 um long (1.5 um
+  wide, so that they still drop little), the off segments move a threshold by 0.14 uV at
+  fs, 125 C, VDDL 1.62 V.
 
 Result and what is open
 -----------------------
 
-The solver's last round (tt, 27 C, inverter 1 alone) gives steps of 0.3 to 4.6 mV and a
-range of 119 to 172 mV each way from the zero code. Comparators 1 and 5 step up to
-4.6 and 4.2 mV, over the 4 mV limit, at one carry each. The bank's gate area on IN is
-276 um2 against the 3-bit bank's 61 um2, so the IN capacitance is well over the 1.4 pF of
-the delay budget; the in_cap4 and delay4 rows give the figures, and the pending list
-holds them. Reducing it means fewer codes or a coarser LSB where the range is not needed,
-which the closing of corners and mismatch will decide.
+The solver's last round (tt, 27 C, inverter 1 alone) gives steps of 0.29 to 4.17 mV and
+a range of 119 to 166 mV each way from the zero code; comparator 4 steps 4.17 mV at one
+carry, over the 4 mV limit. With mismatch (20 samples a corner on the bank alone) the
+steps reach 32.8 mV and step back by up to 23.4 mV: the binary units are minimum-width
+gates of 0.4 to 1 um2, and a unary step weighs sixteen of them against one segment.
+The gate area on IN is 244 um2 against the 3-bit bank's 61 um2, and the IN capacitance
+(3.78 pF at tt between thresholds) is well over the 1.4 pF of the delay budget. The gate
+area of comparators 13 to 15 (10.1 to 11.1 um2) is also a little under that of the
+3-bit comparators at the same thresholds (10.6 to 11.4 um2). Larger units would cut the
+step mismatch and add capacitance, so both wait for the closing of corners and mismatch,
+which will also decide whether fewer codes or a coarser LSB serve where the range is not
+needed. The pending list holds the rows.
