@@ -115,3 +115,16 @@ def test_bank_table_with_a_missing_row_is_refused(tmp_path):
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
     with pytest.raises(ValueError):
         bank_trim.read_switching_points(path)
+
+
+# BENCH WIRING
+
+def test_leak_bench_drives_each_comparator_on_its_own_line_type():
+    """bank_leak.sp names the split between the two trim structures by hand; it must follow
+    the split that ip/tiq_bank4.py builds."""
+    bank = load("tiq_bank4", "ip/tiq_bank4.py")
+    text = (ROOT / "benches/window4/bank_leak.sp").read_text()
+    for k in range(1, 16):
+        match = re.search(rf"^xc{k} in{k} vreg 0 ([np])0 ", text, re.M)
+        assert match, f"comparator {k} missing"
+        assert match.group(1) == ("p" if k >= bank.SPLIT else "n"), f"comparator {k}"

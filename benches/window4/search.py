@@ -211,6 +211,17 @@ def compile_trim(folder):
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
+def finished(path, stop, name):
+    """A run's table, which must reach the end of its transient."""
+    try:
+        data = read_table(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the transient stopped at {data['time'][-1] * 1e6:.3f} us")
+    return data
+
+
 def pipe_class():
     """The pipe-mode ngspice of the 3-bit production bench, loaded from its file."""
     spec = importlib.util.spec_from_file_location("production_bench", ROOT / "benches" / "production.py")
@@ -270,13 +281,7 @@ class Session:
                   if line.strip().lower().startswith("error") or "aborted" in line or "too small" in line]
         if failed:
             raise BenchError(f"{self.name}, run {self.count}: " + " | ".join(failed)[:400])
-        try:
-            data = read_table(self.folder / table)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{self.name}, run {self.count}: {error}") from None
-        if data["time"][-1] < stop * (1 - 1e-6):
-            raise BenchError(f"{self.name}, run {self.count}: the transient stopped at {data['time'][-1] * 1e6:.3f} us")
-        return data
+        return finished(self.folder / table, stop, f"{self.name}, run {self.count}")
 
     def close(self):
         if self.spice.close() != 0:
@@ -302,13 +307,7 @@ class Runner:
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         if status != 0 or "rror" in text and "simulation(s) aborted" in text:
             raise BenchError(f"{name}: ngspice exited with {status}, see {name}.log")
-        try:
-            data = read_table(self.folder / table)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{name}: {error}") from None
-        if data["time"][-1] < waveform.time * (1 - 1e-6):
-            raise BenchError(f"{name}: the transient stopped at {data['time'][-1] * 1e6:.3f} us")
-        return data
+        return finished(self.folder / table, waveform.time, name)
 
 
 def bits_at(data, vddl, times):
