@@ -485,7 +485,7 @@ Review of the plan for the 4-bit quantizer
 
 The plan for the 4-bit quantizer with per-threshold trim was read by a reviewer with no
 part in it. Its findings are marked T (T2 belongs to the drawn regulator, above). The
-figures below come from the CI run of commit 6f32061, with tiq_bank4 from its schematic
+figures below come from the CI run of commit 5c2f065, with tiq_bank4 from its schematic
 and the other blocks extracted.
 
 .. list-table::
@@ -547,8 +547,8 @@ and the other blocks extracted.
      - mismatch statistics on the bank alone (20 samples); two samples of the
        whole-circuit trimmed rows at every corner, written in the configuration; a
        recorded 200-sample target (``make trimmed4``); the search reads 411 pad levels
-     - CI time of the landing. The tiq_window4 configuration took 168.6 CPU-minutes
-       (23.1 minutes on 8 cores), and CI of both quantizers 39.8 minutes, over the 30
+     - CI time of the landing. The tiq_window4 configuration took 225.4 CPU-minutes
+       (30.3 minutes on 8 cores), and CI of both quantizers 48.2 minutes, over the 30
        minutes of the plan; this stands on the pending list.
    * - T7
      - Trim segments load IN, so with 8 uA comparators the delay reaches 30 to 38 ns on a
