@@ -65,7 +65,8 @@ Pins
      - tiq_window
      - input
      - 1.2 V
-     - reference of the regulator, from a source of up to 10 kohm
+     - reference of the regulator: 1.2 V from a bench reference with up to 10 kohm output
+       resistance, with 10 pF from VREF to VSS at the pin
    * - IBIAS
      - tiq_window
      - input
@@ -155,16 +156,18 @@ Condition              Value
 =====================  =================================================================
 VIN                    2.7 to 5.5 V
 VDDL                   1.62 to 1.98 V
-VREF                   1.2 V from a bench reference with up to 10 kohm output resistance
+VREF                   1.2 V from a bench reference with up to 10 kohm output resistance,
+                       with 10 pF from VREF to VSS at the pin
 IBIAS                  5 uA from a source on VIN
 Temperature            -40 to 125 C
 SENSE                  driven through 1 kohm or less; the thresholds span 0.64 to 1.20 V
                        over the five corners and -40 to 125 C (drift bench)
 Code valid             20 us after EN rises (the settling limit). While VREG ramps after
                        EN, the thresholds ramp with it and the code is not valid.
-Power-up               either supply may come first. With VIN up and VDDL absent the
-                       regulator stays off and SENSE is selected (rows vreg_before_en and
-                       sense_leak).
+Power-up               Either supply may come first. With VIN up first and VDDL absent,
+                       the regulator stays off and SENSE is selected (rows vreg_before_en
+                       and sense_leak). Removing VDDL does not turn a running regulator
+                       off. It stays on from VIN until EN is taken low with VDDL present.
 =====================  =================================================================
 
 Electrical characteristics
@@ -190,6 +193,10 @@ Icarus benches and from the routed netlist of the stock flow, timed at the kit's
 ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate.
 
 .. include:: characteristics.rst
+
+The chatter row counts edges in a noiseless transient at 4 mV/us. The comparators have no
+hysteresis, so device noise can toggle Q_k more than once while SENSE stays within a few
+times the transition noise of T_k.
 
 The specification's stretch goal of absolute thresholds within 30 mV of nominal is not
 met. The thresholds are untrimmed and move with process by up to about 100 mV at the
@@ -248,6 +255,9 @@ device's gate to VIN, so VIN reaches VREG at -45.5 dB at worst (ff) in the band 
 psrr row. The rise at ff and fs below 30 kHz is the OTA's offset following VIN at 5.5 V.
 A 200 mV square ripple at 1 to 3 MHz moved VREG by at most 0.91 mV (row ripple_vreg), and
 a line step from 2.7 to 5.5 V and back in 10 us by at most 1.53 mV (row line_vreg).
+The psrr and ripple rows are taken with that capacitor, the 10 pF from VREF to VSS of the
+operating conditions. Without it, VIN reaches VREG through the input pair near 10 MHz,
+and the psrr row fails.
 
 Error and noise model
 ---------------------

@@ -82,6 +82,10 @@ Figures from the CI run of commit 5c2f065 (.ci/run on a clean clone, 2026-12-26)
 
 <!-- end of results -->
 
+The chatter row (transitions of any Q_k beyond one each way) counts edges in a noiseless
+transient at 4 mV/us. The comparators have no hysteresis, so device noise can toggle Q_k
+more than once while SENSE stays within a few times the transition noise of T_k.
+
 The absolute error is a stretch goal without trim: the thresholds move with process, by
 up to about 100 mV at the skewed corners, while their spacing holds.
 
@@ -197,6 +201,10 @@ Figures from the CI run of commit 5c2f065 (.ci/run on a clean clone, 2026-12-26)
 | Trim register hold slack, fast corner, 5% derate | at least 0 ns | 0.1958 ns | 0.1958 ns | tt | met | routed netlist of the stock flow, timed at ss_n40C_1v60 and ff_n40C_1v95 |
 
 <!-- end of results4 -->
+
+The chatter row (transitions of any Q_k beyond one each way) counts edges in a noiseless
+transient at 4 mV/us. The comparators have no hysteresis, so device noise can toggle Q_k
+more than once while SENSE stays within a few times the transition noise of T_k.
 
 ## Layout
 
