@@ -255,9 +255,9 @@ device's gate to VIN, so VIN reaches VREG at -45.5 dB at worst (ff) in the band 
 psrr row. The rise at ff and fs below 30 kHz is the OTA's offset following VIN at 5.5 V.
 A 200 mV square ripple at 1 to 3 MHz moved VREG by at most 0.91 mV (row ripple_vreg), and
 a line step from 2.7 to 5.5 V and back in 10 us by at most 1.53 mV (row line_vreg).
-The psrr and ripple rows are taken with that capacitor, the 10 pF from VREF to VSS of the
-operating conditions. Without it, VIN reaches VREG through the input pair near 10 MHz,
-and the psrr row fails.
+The psrr and ripple rows are taken with the 10 pF on VREF that the operating conditions
+ask for. Without it, VIN reaches VREG through the input pair near 10 MHz, and the psrr
+row fails.
 
 Error and noise model
 ---------------------
