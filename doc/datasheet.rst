@@ -173,9 +173,9 @@ Power-up               Either supply may come first. With VIN up first and VDDL 
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 6ac05f9 (``.ci/run`` on a clean clone,
-2026-12-25), which runs ``signoff run`` on the five configurations in signoff/, and so
-do the other figures of this datasheet unless a design note is named. The table gives
+The figures below come from the CI run of commit 2dac7af (``.ci/run`` on a clean clone,
+2026-12-26), which runs ``signoff run`` on every configuration in signoff/, and so do
+the other figures of this datasheet unless a design note or another run is named. The table gives
 every row of the specification and every project row, with its limit, the typical figure
 (tt: VIN 3.6 V, 27 C, VDDL 1.80 V), the worst figure over the five corners of the
 sign-off configuration and the corner where it occurs. The corners are tt, ss (VIN
@@ -206,8 +206,8 @@ skewed corners, while their spacing holds. The other stretch goal, transition no
 Main curves
 -----------
 
-The curves are drawn by doc/plots.py (``make plots``) from the run folders of the same
-sign-off run, and the gap histogram from a 200-sample run of ``make montecarlo`` on the
+The curves are drawn by doc/plots.py (``make plots``) from the run folders of the CI run
+of commit 6ac05f9 (2026-12-25), and the gap histogram from a 200-sample run of ``make montecarlo`` on the
 same circuit, every block extracted. Each title names the corner and says "extracted"
 where every project cell was simulated from its layout.
 
@@ -420,7 +420,7 @@ Open items
 ----------
 
 Every row of the specification is built and met, apart from the stretch goal of absolute
-thresholds, and all five sign-off configurations end with SIGNOFF PASS in the run named
-above. The absolute error (stretch) is 100.8 mV at sf, against 30 mV. It gates nothing,
+thresholds, and the five sign-off configurations of tiq_window and its blocks end with
+SIGNOFF PASS in the run named above. The absolute error (stretch) is 100.8 mV at sf, against 30 mV. It gates nothing,
 and reaching it needs trim or a rail that follows process (design note "Absolute
 thresholds"). It stands in signoff/pending, which CI prints.
